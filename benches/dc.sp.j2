@@ -1,0 +1,40 @@
+lna24 dc bench
+* ---------------------------------------------------------------------------
+* dc.sp.j2: supply current and output bias, enabled
+* ---------------------------------------------------------------------------
+* A figure that is missing or not finite ends the run with exit code 1,
+* which voids it, so no nan or stale value can reach a limit.
+{% macro figure(name) -%}
+if ({{ name }} > -1e30) & ({{ name }} < 1e30)
+  echo "{{ name }} = $&{{ name }}"
+else
+  echo "{{ name }} is missing or not finite"
+  quit 1
+end
+{%- endmacro %}
+
+* ---------------------------------------------------------------------------
+* Supply, source and load
+* ---------------------------------------------------------------------------
+* en is tied to vdd, so the current of the enable input counts as supply.
+Vdd      vdd     0       {vdd}
+Rsource  rf_in   0       {rsource}
+Cload    rf_out  0       {cload}
+Xdut     rf_in   rf_out  vdd  vdd  0  lna24
+
+.options itl1=200
+
+* ---------------------------------------------------------------------------
+* Operating point
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+
+let idd_ua   = -1e6*i(Vdd)
+let v_rf_out = v(rf_out)
+{{ figure("idd_ua") }}
+{{ figure("v_rf_out") }}
+.endc
+
+.end

@@ -1,0 +1,412 @@
+# ---------------------------------------------------------------------------
+# test_transformer.py: transformer geometry, checks and lumped model
+# ---------------------------------------------------------------------------
+import cmath
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from khoret import transformer
+
+MODELS = Path(__file__).resolve().parents[1] / "models"
+
+SEED   = {"outer_um": 300, "width_um": 5, "space_um": 2.5, "turns_primary": 3, "turns_secondary": 7}
+STATED = {"k": 0.7, "q_primary": 8, "q_secondary": 10, "q_frequency_hz": 2.44e9}
+
+
+def render(parameters):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(MODELS)), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    return env.get_template("transformer.spice.j2").render(parameters)
+
+
+def run_ngspice(folder, model, body):
+    """Run a deck around the rendered model in batch mode and return its printed name = value lines."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / "transformer.spice").write_text(model)
+    (folder / "bench.sp").write_text("transformer model bench\n.include transformer.spice\n" + body + "\n.end\n")
+    result = subprocess.run([ngspice, "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"error", text, re.IGNORECASE):
+        pytest.fail(f"ngspice failed (exit {result.returncode}):\n{text}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+at\s*=\s*([-+0-9.eE]+))?\s*$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+            if match.group(3):
+                values[match.group(1) + "_at"] = float(match.group(3))
+    return values, result.stdout
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        pytest.fail(f"ngspice printed no value for {missing}")
+    return [values[name] for name in names]
+
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+def test_turn_half_sides_seed():
+    # pitch 2 (5 + 2.5) = 15, primary from 300/2 - 5/2 = 147.5, secondary 7.5 inside it
+    primary, secondary = transformer.turn_half_sides(SEED)
+    assert primary == pytest.approx([147.5, 132.5, 117.5])
+    assert secondary == pytest.approx([140.0, 125.0, 110.0, 102.5, 95.0, 87.5, 80.0])
+
+
+def test_lengths_and_areas_seed():
+    # 8 (147.5 + 132.5 + 117.5) = 3180 um, 8 (140 + 125 + 110 + 102.5 + 95 + 87.5 + 80) = 5920 um
+    assert transformer.winding_lengths(SEED) == pytest.approx((3180.0, 5920.0))
+    assert transformer.winding_areas(SEED) == pytest.approx((15900.0, 29600.0))
+    (out1, in1), (out2, in2) = transformer.winding_diameters(SEED)
+    assert (out1, in1, out2, in2) == pytest.approx((300.0, 230.0, 285.0, 155.0))
+
+
+def test_inner_turn_just_past_limit():
+    # innermost half-side is outer/2 - 70 um here, which must exceed the 5 um width
+    transformer.turn_half_sides(dict(SEED, outer_um=150.2))
+    with pytest.raises(ValueError, match="innermost turn"):
+        transformer.turn_half_sides(dict(SEED, outer_um=150))
+
+
+@pytest.mark.parametrize("key", sorted(SEED))
+def test_geometry_missing_key(key):
+    geometry = {name: value for name, value in SEED.items() if name != key}
+    with pytest.raises(ValueError, match=key):
+        transformer.turn_half_sides(geometry)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("outer_um", "300"), ("width_um", None), ("space_um", True), ("outer_um", float("nan")),
+    ("width_um", 0), ("space_um", -2.5), ("turns_primary", 2.5), ("turns_primary", 0),
+    ("turns_secondary", 2), ("turns_secondary", "7"),
+])
+def test_geometry_garbled(key, value):
+    with pytest.raises(ValueError, match=key):
+        transformer.model_parameters(dict(SEED, **{key: value}), STATED)
+
+
+def test_geometry_not_a_table():
+    with pytest.raises(ValueError, match="table"):
+        transformer.turn_half_sides([300, 5, 2.5, 3, 7])
+
+
+@pytest.mark.parametrize("key, value", [
+    ("k", None), ("k", "0.7"), ("k", 1.0), ("k", 0.0), ("q_primary", 0), ("q_secondary", "10"),
+    ("q_frequency_hz", -2.44e9), ("q_frequency_hz", float("inf")),
+])
+def test_stated_garbled(key, value):
+    with pytest.raises(ValueError, match=key):
+        transformer.model_parameters(SEED, dict(STATED, **{key: value}))
+
+
+@pytest.mark.parametrize("key", sorted(STATED))
+def test_stated_missing_key(key):
+    stated = {name: value for name, value in STATED.items() if name != key}
+    with pytest.raises(ValueError, match=key):
+        transformer.model_parameters(SEED, stated)
+
+
+def test_spec_table_with_sources():
+    # the spec's transformer table holds geometry, stated figures and their sources together
+    table = dict(SEED, **STATED, k_source="a thesis", q_source="a sheet resistance")
+    assert transformer.model_parameters(table, table)["k"] == 0.7
+
+
+# ---------------------------------------------------------------------------
+# Inductance
+# ---------------------------------------------------------------------------
+def test_wheeler_hand_primary():
+    # d_out = 300 um, d_in = 2 (117.5 - 2.5) = 230 um
+    # d_avg = 265 um, rho = 70 / 530 = 0.132075
+    # L = 2.34 * 4 pi 1e-7 * 3^2 * 265e-6 / (1 + 2.75 * 0.132075)
+    #   = 2.34 * 1.256637e-6 * 9 * 265e-6 / 1.363208 = 7.013171e-9 / 1.363208 = 5.14461e-9 H
+    assert transformer.wheeler(3, 300, 230) == pytest.approx(5.14461e-9, rel=1e-5)
+    assert transformer.wheeler_windings(SEED)[0] == pytest.approx(5.14461e-9, rel=1e-5)
+
+
+def test_wheeler_hand_secondary():
+    # d_out = 2 (140 + 2.5) = 285 um, d_in = 2 (80 - 2.5) = 155 um
+    # d_avg = 220 um, rho = 130 / 440 = 0.295455
+    # L = 2.34 * 1.256637e-6 * 49 * 220e-6 / (1 + 2.75 * 0.295455) = 3.169892e-8 / 1.8125 = 1.748906e-8 H
+    assert transformer.wheeler_windings(SEED)[1] == pytest.approx(1.748906e-8, rel=1e-5)
+
+
+@pytest.mark.parametrize("turns, d_out, d_in", [
+    (3, 230, 230), (3, 230, 300), (3, 300, 0), (0, 300, 230), ("3", 300, 230), (3, None, 230),
+])
+def test_wheeler_bad_input(turns, d_out, d_in):
+    with pytest.raises(ValueError):
+        transformer.wheeler(turns, d_out, d_in)
+
+
+def test_greenhouse_single_square_loop():
+    # one turn of side a = 2 * 147.5 = 295 um against the closed form for a
+    # square loop, L = (2 mu0 a / pi)(ln(a / rho) - 0.774), with rho the GMD of
+    # the 5 um x 3 um section, 0.2235 (5 + 3) = 1.788 um:
+    # L = 8e-7 * 295e-6 * (ln(164.99) - 0.774) = 2.36e-10 * 4.33188 = 1.02232e-9 H
+    single = dict(SEED, turns_primary=1, turns_secondary=1)
+    assert transformer.greenhouse(single)["l_primary"] == pytest.approx(1.02232e-9, rel=0.01)
+
+
+def test_greenhouse_against_wheeler_seed():
+    summed = transformer.greenhouse(SEED)
+    l_primary, l_secondary = transformer.wheeler_windings(SEED)
+    assert summed["l_primary"] == pytest.approx(l_primary, rel=0.15)
+    assert summed["l_secondary"] == pytest.approx(l_secondary, rel=0.15)
+
+
+def test_greenhouse_sense_seed():
+    # windings wound in the same sense couple positively, and k stays below 1
+    summed = transformer.greenhouse(SEED)
+    assert summed["mutual"] > 0
+    assert 0.5 < summed["k"] < 0.9
+
+
+# ---------------------------------------------------------------------------
+# Resistance and Q
+# ---------------------------------------------------------------------------
+def test_dc_resistance_hand():
+    # high end 14.5 mohm/sq: 0.0145 * 3180 / 5 = 9.222 ohm, 0.0145 * 5920 / 5 = 17.168 ohm
+    assert transformer.dc_resistances(SEED) == pytest.approx((9.222, 17.168))
+    # typical 11 mohm/sq: 6.996 ohm and 13.024 ohm
+    assert transformer.dc_resistances(SEED, transformer.SHEET_TYPICAL_OHM) == pytest.approx((6.996, 13.024))
+
+
+def test_series_resistance_hand():
+    # w0 L / Q = 2 pi 2.44e9 * 5.14461e-9 / 8 = 9.8590 ohm, and 1.748906e-8 / 10 gives 26.812 ohm
+    cold = transformer.series_resistances(SEED, STATED)
+    assert cold == pytest.approx((9.8590, 26.812), rel=1e-4)
+    # 125 C: 1 + 3800e-6 * (125 - 27) = 1.3724
+    hot = transformer.series_resistances(SEED, STATED, 125)
+    assert hot == pytest.approx((9.8590 * 1.3724, 26.812 * 1.3724), rel=1e-4)
+
+
+def test_q_margin_hand():
+    # q_dc = 2 pi 2.44e9 * 5.14461e-9 / 9.222 = 8.5526, margin 8.5526 / 8 - 1 = 0.0691
+    margins = transformer.q_margins(SEED, STATED)
+    assert margins["q_dc_primary"] == pytest.approx(8.5526, rel=1e-4)
+    assert margins["margin_primary"] == pytest.approx(0.0691, abs=1e-4)
+    assert margins["q_dc_secondary"] == pytest.approx(15.618, rel=1e-4)
+
+
+@pytest.mark.parametrize("winding", ["primary", "secondary"])
+def test_q_just_past_dc_limit(winding):
+    q_dc = transformer.q_margins(SEED, STATED)["q_dc_" + winding]
+
+    below = dict(STATED, **{"q_" + winding: q_dc * 0.999})
+    margins = transformer.check_q(SEED, below)
+    assert margins["margin_" + winding] > 0
+
+    above = dict(STATED, **{"q_" + winding: q_dc * 1.001})
+    margins = transformer.q_margins(SEED, above)
+    assert margins["margin_" + winding] < 0
+    with pytest.raises(ValueError, match=winding):
+        transformer.check_q(SEED, above)
+
+
+@pytest.mark.parametrize("failing, passing", [("primary", "secondary"), ("secondary", "primary")])
+def test_q_violation_names_only_failing_winding(failing, passing):
+    q_dc = transformer.q_margins(SEED, STATED)["q_dc_" + failing]
+    stated = dict(STATED, **{"q_" + failing: q_dc * 1.01})
+    with pytest.raises(ValueError) as caught:
+        transformer.check_q(SEED, stated)
+    assert failing in str(caught.value)
+    assert passing not in str(caught.value)
+
+
+# ---------------------------------------------------------------------------
+# Capacitance
+# ---------------------------------------------------------------------------
+def test_capacitance_hand_seed():
+    caps = transformer.capacitances(SEED)
+    # primary: 15900 um2 * 3.233 + outer edge 8 * 150 = 1200 um * 31.175 = 51404.7 + 37410 aF
+    assert caps["c_substrate_primary"] == pytest.approx(88814.7e-18, rel=1e-6)
+    # secondary: 29600 um2 * 3.233 + inner edge 8 * 77.5 = 620 um * 31.175 = 95696.8 + 19328.5 aF
+    assert caps["c_substrate_secondary"] == pytest.approx(115025.3e-18, rel=1e-6)
+    # five primary-secondary gaps, mid-gap perimeters 1150 + 1090 + 1030 + 970 + 910 = 5150 um,
+    # at 227.323 / (2.5 + 1.893) = 51.747 aF/um
+    assert caps["c_interwinding"] == pytest.approx(5150 * 227.323 / 4.393 * 1e-18, rel=1e-6)
+    # four secondary-secondary gaps, 850 + 790 + 730 + 670 = 3040 um
+    assert caps["c_turns_secondary"] == pytest.approx(3040 * 227.323 / 4.393 * 1e-18, rel=1e-6)
+
+
+def test_capacitance_split_in_model():
+    caps = transformer.capacitances(SEED)
+    parameters = transformer.model_parameters(SEED, STATED)
+    assert 2 * parameters["c_primary_end"] == pytest.approx(caps["c_substrate_primary"])
+    assert 2 * parameters["c_secondary_end"] == pytest.approx(caps["c_substrate_secondary"])
+    assert parameters["c_outer"] + parameters["c_inner"] == pytest.approx(caps["c_interwinding"])
+
+
+# ---------------------------------------------------------------------------
+# Template
+# ---------------------------------------------------------------------------
+def test_template_pins_and_parameter():
+    text = render(transformer.model_parameters(SEED, STATED))
+    lines = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert lines == [[".subckt", "inductor3", "LA", "LC", "LB", "extracted=0"]]
+
+
+def test_template_needs_every_value():
+    parameters = transformer.model_parameters(SEED, STATED)
+    del parameters["c_inner"]
+    with pytest.raises(jinja2.UndefinedError):
+        render(parameters)
+
+
+# ---------------------------------------------------------------------------
+# Model in ngspice
+# ---------------------------------------------------------------------------
+def network(parameters, frequency, with_caps):
+    """Admittance at LA and ratio v(LB)/v(LA) with LC grounded and LB open, by hand."""
+    omega = 2 * math.pi * frequency
+    l1, l2, mutual = parameters["l_primary"], parameters["l_secondary"], parameters["mutual"]
+    r1, r2 = parameters["r_primary"], parameters["r_secondary"]
+    c_a = parameters["c_primary_end"] + parameters["c_outer"] if with_caps else 0.0
+    c_b = parameters["c_secondary_end"] + parameters["c_inner"] if with_caps else 0.0
+    j = 1j
+    loading = 1 + j * omega * c_b * (r2 + j * omega * l2)
+    reflected = j * omega * mutual * (omega ** 2 * mutual * c_b / loading)
+    current = 1 / (r1 + j * omega * l1 + reflected)
+    ratio = -j * omega * mutual * current / loading
+    return current + j * omega * c_a, ratio
+
+
+ADMITTANCE_DECK = """
+x0 la0 0 lb0 inductor3
+x1 la1 0 lb1 inductor3 extracted=1
+v0 la0 0 dc 0 ac 1
+v1 la1 0 dc 0 ac 1
+.control
+ac lin 1 {frequency} {frequency}
+let y0_re = -real(i(v0))
+let y0_im = -imag(i(v0))
+let y1_re = -real(i(v1))
+let y1_im = -imag(i(v1))
+let s0_re = real(v(lb0))
+let s0_im = imag(v(lb0))
+let s1_re = real(v(lb1))
+let s1_im = imag(v(lb1))
+let core_re = real(v(lb1) / v(x1.primary))
+let core_im = imag(v(lb1) / v(x1.primary))
+print y0_re y0_im y1_re y1_im
+print s0_re s0_im s1_re s1_im
+print core_re core_im
+.endc
+"""
+
+
+@pytest.mark.spice
+def test_capacitors_present_and_removed(tmp_path):
+    parameters = transformer.model_parameters(SEED, STATED)
+    body = "x0 a0 0 b0 inductor3\nx1 a1 0 b1 inductor3 extracted=1\n.control\nop\nshow c\n.endc"
+    _, output = run_ngspice(tmp_path, render(parameters), body)
+
+    found = {}
+    devices = []
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["device"]:
+            devices = words[1:]
+        elif words[:1] == ["capacitance"]:
+            found.update(zip(devices, (float(word) for word in words[1:])))
+    expected = {
+        "c.x0.cprimaryla":   parameters["c_primary_end"],
+        "c.x0.cprimarylc":   parameters["c_primary_end"],
+        "c.x0.csecondarylc": parameters["c_secondary_end"],
+        "c.x0.csecondarylb": parameters["c_secondary_end"],
+        "c.x0.couter":       parameters["c_outer"],
+        "c.x0.cinner":       parameters["c_inner"],
+    }
+    assert set(found) == set(expected)
+    for name, value in expected.items():
+        assert value > 0
+        assert found[name] == pytest.approx(value, rel=1e-5)
+
+
+@pytest.mark.spice
+def test_admittance_at_10ghz(tmp_path):
+    parameters = transformer.model_parameters(SEED, STATED)
+    values, _ = run_ngspice(tmp_path, render(parameters), ADMITTANCE_DECK.format(frequency="10g"))
+    y0_re, y0_im, y1_re, y1_im = need(values, "y0_re", "y0_im", "y1_re", "y1_im")
+
+    with_caps, _ = network(parameters, 10e9, True)
+    without_caps, _ = network(parameters, 10e9, False)
+    assert complex(y0_re, y0_im) == pytest.approx(with_caps, rel=0.01)
+    assert complex(y1_re, y1_im) == pytest.approx(without_caps, rel=0.01)
+    assert abs(with_caps - without_caps) > 0.5 * abs(without_caps)
+
+
+@pytest.mark.spice
+def test_inverting_ratio_at_100mhz(tmp_path):
+    parameters = transformer.model_parameters(SEED, STATED)
+    values, _ = run_ngspice(tmp_path, render(parameters), ADMITTANCE_DECK.format(frequency="100meg"))
+    s0_re, s0_im, s1_re, s1_im, core_re, core_im = need(values, "s0_re", "s0_im", "s1_re", "s1_im",
+                                                         "core_re", "core_im")
+
+    # across the primary's inductance the ratio is -M / L1 = -T
+    turns_ratio = parameters["turns_ratio"]
+    assert complex(core_re, core_im) == pytest.approx(-turns_ratio, rel=0.01)
+
+    # at the pins the drop across R1 adds the factor jwL1 / (R1 + jwL1)
+    for simulated, with_caps in ((complex(s0_re, s0_im), True), (complex(s1_re, s1_im), False)):
+        _, ratio = network(parameters, 100e6, with_caps)
+        assert simulated == pytest.approx(ratio, rel=0.01)
+        assert simulated.real < 0 and abs(cmath.phase(simulated)) > math.pi / 2
+
+
+@pytest.mark.spice
+def test_winding_resistance_rises_hot(tmp_path):
+    parameters = transformer.model_parameters(SEED, STATED)
+    body = """
+x0 la 0 lb inductor3
+vp la 0 dc 1
+vs lb 0 dc 1
+.control
+op
+let rp_cold = -1 / i(vp)
+let rs_cold = -1 / i(vs)
+print rp_cold rs_cold
+set temp = 125
+op
+let rp_hot = -1 / i(vp)
+let rs_hot = -1 / i(vs)
+print rp_hot rs_hot
+.endc
+"""
+    values, _ = run_ngspice(tmp_path, render(parameters), body)
+    rp_cold, rs_cold, rp_hot, rs_hot = need(values, "rp_cold", "rs_cold", "rp_hot", "rs_hot")
+    assert rp_cold == pytest.approx(parameters["r_primary"], rel=1e-4)
+    assert rs_cold == pytest.approx(parameters["r_secondary"], rel=1e-4)
+    hot_primary, hot_secondary = transformer.series_resistances(SEED, STATED, 125)
+    assert rp_hot == pytest.approx(hot_primary, rel=1e-4)
+    assert rs_hot == pytest.approx(hot_secondary, rel=1e-4)
+
+
+@pytest.mark.spice
+def test_secondary_resonance(tmp_path):
+    # nearly uncoupled, so the primary does not pull the resonance
+    parameters = transformer.model_parameters(SEED, dict(STATED, k=0.001))
+    expected = transformer.secondary_resonance(parameters)
+    body = """
+x0 la 0 lb inductor3
+i0 0 lb dc 0 ac 1
+.control
+ac lin 10001 1g 6g
+let z = mag(v(lb))
+meas ac zpeak max z
+.endc
+"""
+    values, _ = run_ngspice(tmp_path, render(parameters), body)
+    (peak,) = need(values, "zpeak_at")
+    assert peak == pytest.approx(expected, rel=0.01)
