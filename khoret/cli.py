@@ -32,7 +32,7 @@ def _layout(arguments):
     return subprocess.run(command, env=environment).returncode
 
 
-def main(argv=None):
+def build_parser():
     parser = argparse.ArgumentParser(prog="khoret", description="sizing of analog blocks with ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -45,8 +45,11 @@ def main(argv=None):
     command.add_argument("cell", help="cell name, e.g. lna24")
     command.add_argument("--out", default="build")
     command.set_defaults(run=_layout)
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
     try:
         return arguments.run(arguments)
     except (spec.SpecError, render.RenderError) as error:

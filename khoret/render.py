@@ -18,7 +18,7 @@ PINS = {
     "sg13_lv_pmos": ("d", "g", "s", "b"),
     "rppd":         ("1", "2", "bn"),
     "cap_cmim":     ("PLUS", "MINUS"),
-    "inductor3":    ("LA", "LC", "LB"),
+    "inductor3":    ("LA", "LC", "LB", "B"),
 }
 
 
@@ -79,7 +79,7 @@ def device_table(text):
                 sizes = {}
                 for key, value in params.items():
                     number_value = _number(value)
-                    sizes[key] = number_value * 1e6 if key in ("w", "l") else number_value
+                    sizes[key] = number_value * 1e6 if key in ("w", "l", "s", "d") else number_value
                 current["devices"].append({"name": words[0][1:], "model": model,
                                            "nets": dict(zip(pins, nodes)), "params": sizes})
             elif model in ports:
@@ -97,10 +97,23 @@ def device_table(text):
 # ---------------------------------------------------------------------------
 # Rendering
 # ---------------------------------------------------------------------------
+def winding_sizes(geometry):
+    """w, s, d and nr_r of the transformer as the kit's LVS deck measures the drawing."""
+    # The deck counts the separate TopMetal2 shapes as turns (the primary, and
+    # the secondary with the LC bus) and takes d as the outer side less
+    # 2 (nr_r - 1) s and 2 nr_r w.
+    shapes = 2
+    diameter = geometry["outer_um"] - 2 * (shapes - 1) * geometry["space_um"] - 2 * shapes * geometry["width_um"]
+    if diameter <= 0:
+        raise RenderError(f"the transformer's inner diameter as the LVS deck measures it is {diameter:g} um")
+    return {"w": geometry["width_um"], "s": geometry["space_um"], "d": diameter, "nr_r": shapes}
+
+
 def render_cells(spec, root, out):
     env = environment(root / "cells")
     context = {"spec_path": spec["path"], "origin": spec["point"]["origin"],
-               "core": spec["point"]["core"], "bias": spec["point"]["bias"]}
+               "core": spec["point"]["core"], "bias": spec["point"]["bias"],
+               "winding": winding_sizes(spec["transformer"])}
     texts = {cell: env.get_template(f"{cell}.spice.j2").render(context) for cell in CELLS}
     folder = out / "cells"
     folder.mkdir(parents=True, exist_ok=True)

@@ -41,8 +41,8 @@ def test_only_kit_devices(cells):
     models = {device["model"] for cell in table.values() for device in cell["devices"]}
     assert models <= {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor3"}
     core = {device["name"]: device for device in table["lna24_core"]["devices"]}
-    assert core["T1"]["params"] == {}
-    assert core["T1"]["nets"] == {"LA": "e", "LC": "vss", "LB": "s"}
+    assert core["T1"]["nets"] == {"LA": "e", "LC": "vss", "LB": "s", "B": "vss"}
+    assert core["T1"]["params"] == pytest.approx({"w": 8.0, "s": 2.5, "d": 313.0, "nr_r": 2.0})
     assert core["Q1"]["nets"] == {"c": "rf_out", "b": "b", "e": "e", "bn": "vss"}
     assert core["CIN"]["params"] == {"w": 34.0, "l": 34.0}
 
@@ -74,6 +74,16 @@ def test_wrong_node_count_fails():
 def test_garbled_value_fails():
     with pytest.raises(render.RenderError, match="can't read"):
         render.device_table(".subckt a p m\nXC p m cap_cmim w=3x4u l=5u\n.ends\n")
+
+
+def test_winding_sizes_as_the_deck_measures():
+    sizes = render.winding_sizes({"outer_um": 350, "width_um": 8, "space_um": 2.5})
+    assert sizes == {"w": 8, "s": 2.5, "d": 313, "nr_r": 2}
+
+
+def test_winding_without_inside_fails():
+    with pytest.raises(render.RenderError, match="inner diameter"):
+        render.winding_sizes({"outer_um": 37, "width_um": 8, "space_um": 2.5})
 
 
 def test_micro_format():

@@ -254,7 +254,7 @@ def test_capacitance_split_in_model():
 def test_template_pins_and_parameter():
     text = render(transformer.model_parameters(SEED, STATED))
     lines = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
-    assert lines == [[".subckt", "inductor3", "LA", "LC", "LB", "extracted=0"]]
+    assert lines == [[".subckt", "inductor3", "LA", "LC", "LB", "B", "extracted=0", "w=0", "s=0", "d=0", "nr_r=0"]]
 
 
 def test_template_needs_every_value():
@@ -283,8 +283,8 @@ def network(parameters, frequency, with_caps):
 
 
 ADMITTANCE_DECK = """
-x0 la0 0 lb0 inductor3
-x1 la1 0 lb1 inductor3 extracted=1
+x0 la0 0 lb0 0 inductor3
+x1 la1 0 lb1 0 inductor3 extracted=1
 v0 la0 0 dc 0 ac 1
 v1 la1 0 dc 0 ac 1
 .control
@@ -309,7 +309,7 @@ print core_re core_im
 @pytest.mark.spice
 def test_capacitors_present_and_removed(tmp_path):
     parameters = transformer.model_parameters(SEED, STATED)
-    body = "x0 a0 0 b0 inductor3\nx1 a1 0 b1 inductor3 extracted=1\n.control\nop\nshow c\n.endc"
+    body = "x0 a0 0 b0 0 inductor3\nx1 a1 0 b1 0 inductor3 extracted=1\n.control\nop\nshow c\n.endc"
     _, output = run_ngspice(tmp_path, render(parameters), body)
 
     found = {}
@@ -369,7 +369,7 @@ def test_inverting_ratio_at_100mhz(tmp_path):
 def test_winding_resistance_rises_hot(tmp_path):
     parameters = transformer.model_parameters(SEED, STATED)
     body = """
-x0 la 0 lb inductor3
+x0 la 0 lb 0 inductor3
 vp la 0 dc 1
 vs lb 0 dc 1
 .control
@@ -399,7 +399,7 @@ def test_secondary_resonance(tmp_path):
     parameters = transformer.model_parameters(SEED, dict(STATED, k=0.001))
     expected = transformer.secondary_resonance(parameters)
     body = """
-x0 la 0 lb inductor3
+x0 la 0 lb 0 inductor3
 i0 0 lb dc 0 ac 1
 .control
 ac lin 10001 1g 6g
