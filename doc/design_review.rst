@@ -148,3 +148,94 @@ A second reading of the plan gave the cases below.
      - serious
      - a study is named by a hash of its inputs and resumes only on an exact match; the winner is simulated again
      - not built yet (step 5); the rule stands in the ``unbuilt:command:size`` row
+
+3 Review of the first change
+============================
+
+The first schematic runs changed the plan: a series RC (RD, CD) damps
+``rf_out``, the transformer became 350 um, 8 um wide, with 2 primary and 4
+secondary turns (L1 3.0 nH, L2 8.8 nH, T 1.19), Q1 took 6 emitters, and M1
+became 30 um by 0.35 um with its body at ``sp``. The transformer instance also
+carries four pins and the w, s, d and nr_r that the kit's LVS deck measures
+from the drawing, because the deck extracts them and signoff refuses a
+schematic without them. A reviewer who had only the requirements and the
+changed plan worked the cases below with a stand-in core. Figures of the
+stand-in differ from the project's benches, so the last column names the run
+that settles each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 28 7 20 20
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1-1
+     - K at ff is judged at the high-end winding resistance only
+     - K falls about 0.11 for each 10 % of winding Q; the project's sp bench gives K = 0.32 at ff with Q moved to the low-end sheet resistance
+     - serious
+     - still open: secondary damping, more current and fewer secondary turns were tried and left K below 0.2
+     - ``test_design.py::test_stability_at_ff_with_low_winding_resistance`` (listed miss)
+   * - C1-2
+     - The loaded secondary resonates inside 1 to 10 GHz, and the conductance check of the plan passes there while K fails
+     - about 150 fF at ``s`` puts the resonance at 4.4 to 6.1 GHz; Re(1 + T) < 0 above 5.3 GHz
+     - serious
+     - the seed and the optimiser must hold K itself or Re(1 + T) > 0, not only the conductance at ``e``
+     - not covered yet (step 2, ``khoret seed``)
+   * - C1-3
+     - The output RC adds noise as well as damping
+     - about 0.5 dB of NF at every corner in the stand-in
+     - serious
+     - the NF of the benches includes RD; the point meets 5.5 dB at ss with 0.1 dB to spare
+     - ``noise_figure`` row at ss
+   * - C1-4
+     - NF at 125 C depends on the source temperature
+     - a native 5.45 dB is 6.48 dB at 290 K
+     - serious
+     - already handled (R2-1): the source resistor is noiseless and its 290 K noise is added
+     - ``test_benches.py::test_noise_figure_of_attenuator``
+   * - C1-5
+     - Gain at ss has no room for wiring at ``rf_out``
+     - 10 fF more gives 11.8 dB at ss in the project's ac bench
+     - serious
+     - still open until the extracted netlist exists
+     - ``test_design.py::test_gain_at_ss_with_wiring_at_the_output`` (listed miss); ``gain`` row after extraction
+   * - C1-6
+     - The match rests on a near-cancellation at ``e``
+     - interwinding capacitance 85 to 133 fF moves S11 at ff from -16.4 to -10.5 dB
+     - minor
+     - the model is compared with Magic at the chosen geometry, and Cin is re-centred after extraction
+     - not covered yet (step 6)
+   * - C1-7
+     - Headroom of Q1
+     - ``rf_out`` of 0.29 V at ss in the stand-in
+     - minor
+     - M1 and Rsp were resized after the stand-in's values; ``rf_out`` is 0.48 V at ss
+     - ``test_design.py::test_sp_operating_point_equals_dc`` (``rf_out`` above 0.35 V)
+   * - C1-8
+     - The weak-inversion reference is not close to PTAT
+     - gm of Q1 is 15 % low at ss and 20 % high at ff against tt
+     - minor
+     - the match is sized for the spread; the crossings will show the rest
+     - not covered yet (step 7, crossings)
+   * - C1-9
+     - The drop Rb Ib shifts Q1's current with beta
+     - 6.2 mV at ss, Q1 19 % below the mirror ratio in the stand-in
+     - minor
+     - none yet; the current of every corner is in the ``supply_current`` row
+     - not covered yet (step 7, crossings)
+   * - C1-10
+     - ``emitter_halved_s11`` may be caught at ss only
+     - S11 of -10.2, -9.3 and -11.4 dB at tt, ss and ff with nx halved
+     - minor
+     - both entries are kept; the signoff fault run decides
+     - not covered yet (step 7)
+   * - C1-11
+     - ``enable_pulldown_wide`` is a sure miss
+     - 10 fF more on the 2 pF of ``vbn``
+     - minor
+     - the design is not weakened; the miss will be listed
+     - not covered yet (step 7)
