@@ -29,6 +29,28 @@ of the locked file that is never edited here. The design variables, the
 stated transformer parameters and the design point are in `spec/lna24.toml`.
 Open items, including every row that is not met yet, are in `signoff/pending`.
 
+### 1.1 Figures
+
+The schematic figures below come from `signoff sim signoff/lna24.toml BENCH
+--corner CORNER --schematic --samples 0` on the hand design point of
+`spec/lna24.toml`. They are not signed off: the rows are judged on the
+extracted netlist, which does not exist yet (see `signoff/pending`).
+
+| Figure            | tt (27 C) | ss (125 C) | ff (-40 C) | Limit      |
+|-------------------|-----------|------------|------------|------------|
+| supply current    | 113.8 uA  | 129.5 uA   | 104.6 uA   | <= 300 uA  |
+| gain at 2.44 GHz  | 13.50 dB  | 12.30 dB   | 14.25 dB   | >= 12 dB   |
+| noise figure      | 3.94 dB   | 5.39 dB    | 2.93 dB    | <= 5.5 dB  |
+| worst S11 in band | -14.7 dB  | -16.5 dB   | -12.1 dB   | <= -10 dB  |
+| least K           | 1.71      | 2.46       | 1.06       | > 1        |
+| greatest delta    | 0.81      | 0.78       | 0.83       | < 1        |
+| rf_out bias       | 0.534 V   | 0.482 V    | 0.595 V    |            |
+
+The margins of gain at ss and of K at ff are thin. With the windings at the
+low-end TopMetal2 sheet resistance K falls to 0.32 at ff, and 10 fF of wiring
+at `rf_out` takes the gain at ss to 11.8 dB; both are listed misses. The
+layout measures 201,504 um2 in its bounding box (`signoff run`).
+
 ## 2 Set-up and use
 
 On a fresh machine the two commands below do all the set-up. The first builds
