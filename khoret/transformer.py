@@ -214,12 +214,19 @@ def dc_resistances(geometry, sheet_ohm=SHEET_HIGH_OHM):
     return sheet_ohm * length_primary / width, sheet_ohm * length_secondary / width
 
 
-def series_resistances(geometry, stated, temperature_c=TNOM_C):
-    """Series resistance in ohm of each winding from its stated Q, R = w0 L / Q, at a temperature."""
+def series_resistances(geometry, stated, temperature_c=TNOM_C, sheet_ohm=SHEET_HIGH_OHM):
+    """Series resistance in ohm of each winding at a TopMetal2 sheet resistance and temperature.
+
+    The stated Q holds at the high-end sheet resistance, where R = w0 L / Q.
+    Another sheet resistance scales R by sheet_ohm / SHEET_HIGH_OHM, and the
+    temperature term comes on top.
+    """
     values = read_stated(stated)
+    if isinstance(sheet_ohm, bool) or not isinstance(sheet_ohm, (int, float)) or not 0 < sheet_ohm < 1:
+        raise ValueError(f"TopMetal2 sheet resistance must lie between 0 and 1 ohm/sq, got {sheet_ohm!r}")
     l_primary, l_secondary = wheeler_windings(geometry)
     omega = 2 * math.pi * values["q_frequency_hz"]
-    scale = 1 + TC1_PER_K * (temperature_c - TNOM_C)
+    scale = sheet_ohm / SHEET_HIGH_OHM * (1 + TC1_PER_K * (temperature_c - TNOM_C))
     return (omega * l_primary / values["q_primary"] * scale,
             omega * l_secondary / values["q_secondary"] * scale)
 
@@ -325,6 +332,7 @@ def model_parameters(geometry, stated):
         "r_dc_secondary":     r_dc_secondary,
         "tc1":                TC1_PER_K,
         "tnom":               TNOM_C,
+        "sheet_stated":       SHEET_HIGH_OHM,
         "c_primary_end":      caps["c_substrate_primary"] / 2,
         "c_secondary_end":    caps["c_substrate_secondary"] / 2,
         "c_outer":            caps["c_interwinding"] / 2,

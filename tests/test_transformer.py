@@ -11,7 +11,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from khoret import transformer
+from khoret import engine, transformer
 
 MODELS = Path(__file__).resolve().parents[1] / "models"
 
@@ -25,13 +25,16 @@ def render(parameters):
     return env.get_template("transformer.spice.j2").render(parameters)
 
 
-def run_ngspice(folder, model, body):
+def run_ngspice(folder, model, body, sheet=transformer.SHEET_HIGH_OHM):
     """Run a deck around the rendered model in batch mode and return its printed name = value lines."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
     (folder / "transformer.spice").write_text(model)
-    (folder / "bench.sp").write_text("transformer model bench\n.include transformer.spice\n" + body + "\n.end\n")
+    header = "transformer model bench\n"
+    if sheet is not None:
+        header += f".param tm2_sheet={sheet!r}\n"
+    (folder / "bench.sp").write_text(header + ".include transformer.spice\n" + body + "\n.end\n")
     result = subprocess.run([ngspice, "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     text = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"error", text, re.IGNORECASE):
@@ -189,6 +192,20 @@ def test_series_resistance_hand():
     # 125 C: 1 + 3800e-6 * (125 - 27) = 1.3724
     hot = transformer.series_resistances(SEED, STATED, 125)
     assert hot == pytest.approx((9.8590 * 1.3724, 26.812 * 1.3724), rel=1e-4)
+    # low-end sheet at 27 C: 7.5 / 14.5 = 0.51724
+    low = transformer.series_resistances(SEED, STATED, 27, transformer.SHEET_LOW_OHM)
+    assert low == pytest.approx((9.8590 * 0.51724, 26.812 * 0.51724), rel=1e-4)
+
+
+@pytest.mark.parametrize("sheet", [0, -0.011, 1.0, "0.011", None, math.nan])
+def test_series_resistance_bad_sheet(sheet):
+    with pytest.raises(ValueError, match="sheet resistance"):
+        transformer.series_resistances(SEED, STATED, 27, sheet)
+
+
+def test_series_resistance_sheet_just_inside():
+    smallest = transformer.series_resistances(SEED, STATED, 27, 1e-9)
+    assert 0 < smallest[0] < 1e-5
 
 
 def test_q_margin_hand():
@@ -255,6 +272,9 @@ def test_template_pins_and_parameter():
     text = render(transformer.model_parameters(SEED, STATED))
     lines = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
     assert lines == [[".subckt", "inductor3", "LA", "LC", "LB", "B", "extracted=0", "w=0", "s=0", "d=0", "nr_r=0"]]
+    # a default would shadow the corner's .param
+    assert "tm2_sheet" not in " ".join(lines[0])
+    assert len(re.findall(r"r=\{[0-9.e+-]+\*tm2_sheet/0\.0145\}", text)) == 2
 
 
 def test_template_needs_every_value():
@@ -391,6 +411,88 @@ print rp_hot rs_hot
     hot_primary, hot_secondary = transformer.series_resistances(SEED, STATED, 125)
     assert rp_hot == pytest.approx(hot_primary, rel=1e-4)
     assert rs_hot == pytest.approx(hot_secondary, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Winding resistance at the locked corners
+# ---------------------------------------------------------------------------
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "lna24.limits.toml"
+DRAWN = {"outer_um": 350, "width_um": 8, "space_um": 2.5, "turns_primary": 2, "turns_secondary": 4}
+
+RESISTANCE_DECK = """
+.temp {temp}
+x0 la 0 lb 0 inductor3
+vp la 0 dc 1
+vs lb 0 dc 1
+.control
+op
+let rp = -1 / i(vp)
+let rs = -1 / i(vs)
+print rp rs
+.endc
+"""
+
+
+def corner_resistances(folder, corner):
+    parameters = transformer.model_parameters(DRAWN, STATED)
+    values, _ = run_ngspice(folder, render(parameters), RESISTANCE_DECK.format(temp=corner["temp"]),
+                            sheet=corner["params"]["tm2_sheet"])
+    return need(values, "rp", "rs")
+
+
+@pytest.fixture(scope="module")
+def locked_corners():
+    return engine.corners(LIMITS)
+
+
+@pytest.mark.spice
+def test_resistance_follows_corner(tmp_path, locked_corners):
+    found = {}
+    for name in ("tt", "ss", "ff"):
+        folder = tmp_path / name
+        folder.mkdir()
+        found[name] = corner_resistances(folder, locked_corners[name])
+
+    for winding in (0, 1):
+        assert found["ff"][winding] < found["tt"][winding] < found["ss"][winding]
+
+    # without the temperature term the ratios are the sheet ratios 0.76, 1.0 and 0.52
+    for name, ratio in (("tt", 0.011 / 0.0145), ("ss", 1.0), ("ff", 0.0075 / 0.0145)):
+        corner = locked_corners[name]
+        thermal = 1 + transformer.TC1_PER_K * (corner["temp"] - transformer.TNOM_C)
+        stated = transformer.series_resistances(DRAWN, STATED)
+        for winding in (0, 1):
+            assert found[name][winding] / thermal / stated[winding] == pytest.approx(ratio, rel=1e-4)
+
+
+@pytest.mark.spice
+def test_resistance_at_ff_against_winding_length(tmp_path, locked_corners):
+    corner = locked_corners["ff"]
+    assert corner["params"]["tm2_sheet"] == 0.0075 and corner["temp"] == -40
+    primary, secondary = corner_resistances(tmp_path, corner)
+
+    # centreline half-sides 171 and 150 um (primary), 160.5, 139.5, 129 and 118.5 um
+    # (secondary), each turn 8 h long, 8 um wide, 7.5 mohm/sq, 1 + 0.0038 (-40 - 27) = 0.7454
+    thermal = 0.7454
+    dc_primary = 0.0075 * 8 * (171 + 150) / 8 * thermal
+    dc_secondary = 0.0075 * 8 * (160.5 + 139.5 + 129 + 118.5) / 8 * thermal
+    assert dc_primary == pytest.approx(1.7945, rel=1e-3)
+    assert dc_secondary == pytest.approx(3.0608, rel=1e-3)
+
+    # the stated Q sits below the Q of the DC resistance by the same factor at every
+    # sheet resistance: 1.245 for the primary and 1.624 for the secondary
+    margins = transformer.q_margins(DRAWN, STATED)
+    assert primary == pytest.approx(dc_primary * (1 + margins["margin_primary"]), rel=0.01)
+    assert secondary == pytest.approx(dc_secondary * (1 + margins["margin_secondary"]), rel=0.01)
+    assert 1.2 < primary / dc_primary < 1.3
+    assert 1.55 < secondary / dc_secondary < 1.7
+
+
+@pytest.mark.spice
+def test_resistance_without_sheet_fails(tmp_path):
+    parameters = transformer.model_parameters(DRAWN, STATED)
+    with pytest.raises(pytest.fail.Exception, match="tm2_sheet"):
+        run_ngspice(tmp_path, render(parameters), RESISTANCE_DECK.format(temp=27), sheet=None)
 
 
 @pytest.mark.spice
