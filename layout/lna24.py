@@ -217,9 +217,6 @@ def draw_transformer(cell, geometry):
 # ---------------------------------------------------------------------------
 # Design table
 # ---------------------------------------------------------------------------
-# winding space in um; None draws the table's space
-WINDING_SPACE = None
-
 SUPPLIES = ("vdd", "vss")
 RF_NETS  = ("rf_in", "rf_out", "e", "s", "b", "g", "sp")
 
@@ -596,8 +593,6 @@ def build(table):
 
     # transformer
     geometry = dict(table["transformer"])
-    if WINDING_SPACE is not None:
-        geometry["space_um"] = WINDING_SPACE
     devices = flatten(table)
     transformers = [device for device in devices if device[2] == "inductor3"]
     if len(transformers) != 1:
