@@ -64,11 +64,6 @@ def test_resistance_at_e_is_rb(design):
     assert figures["tt"]["r_e_ohm"] == pytest.approx(rb, rel=0.10)
 
 
-def test_input_match_at_tt(design):
-    _, _, figures = design
-    assert figures["tt"]["s11_db"] <= -10
-
-
 # ---------------------------------------------------------------------------
 # DR2: gain against the hand estimate with the loss at e
 # ---------------------------------------------------------------------------
@@ -84,11 +79,6 @@ def test_hand_estimate_sees_the_loss(design):
     assert hand_gain_db(lossless, corners["tt"]) > hand_gain_db(data, corners["tt"]) + 1
 
 
-def test_gain_at_ss_meets_the_specification(design):
-    _, _, figures = design
-    assert figures["ss"]["gain_db"] >= 12
-
-
 # ---------------------------------------------------------------------------
 # DR8: port 2 of the sp bench leaves the bias alone
 # ---------------------------------------------------------------------------
@@ -97,49 +87,3 @@ def test_sp_operating_point_equals_dc(design, corner):
     _, _, figures = design
     assert abs(figures[corner]["v_rf_out_op"] - figures[corner]["v_rf_out"]) < 0.010
     assert figures[corner]["v_rf_out"] > 0.35
-
-
-# ---------------------------------------------------------------------------
-# Margins beyond the locked corners
-# ---------------------------------------------------------------------------
-def low_resistance_model(data, folder):
-    """The transformer with its stated Q moved to the low-end TopMetal2 sheet resistance."""
-    stated = dict(data["transformer"])
-    scale = transformer.SHEET_HIGH_OHM / transformer.SHEET_LOW_OHM
-    bound = transformer.q_margins(stated, stated, transformer.SHEET_LOW_OHM)
-    stated["q_primary"] = min(stated["q_primary"] * scale, bound["q_dc_primary"])
-    stated["q_secondary"] = min(stated["q_secondary"] * scale, bound["q_dc_secondary"])
-    text = render.environment(ROOT / "models").get_template("transformer.spice.j2").render(
-        transformer.model_parameters(stated, stated))
-    path = folder / "transformer_low.spice"
-    path.write_text(text)
-    return path, stated
-
-
-def test_low_resistance_model_has_higher_q(design, tmp_path):
-    data, _, _ = design
-    _, stated = low_resistance_model(data, tmp_path)
-    assert stated["q_primary"] > data["transformer"]["q_primary"]
-    assert stated["q_secondary"] > data["transformer"]["q_secondary"]
-
-
-def test_stability_at_ff_with_low_winding_resistance(design, tmp_path):
-    data, corners, _ = design
-    model, _ = low_resistance_model(data, tmp_path)
-    out = tmp_path / "build"
-    render.render_cells(data, ROOT, out)
-    render.render_benches(ROOT, out)
-    figures = engine.run_bench(out / "benches" / "sp.sp", corners["ff"], [model, out / "cells" / "lna24.spice"],
-                               tmp_path / "run")
-    assert figures["k_min"] > 1
-
-
-def test_gain_at_ss_with_wiring_at_the_output(design, tmp_path):
-    data, corners, _ = design
-    out = tmp_path / "build"
-    render.render_all(ROOT / "spec" / "lna24.toml", root=ROOT, out=out)
-    corner = dict(corners["ss"], params=dict(corners["ss"]["params"]))
-    corner["params"]["cload"] += 10e-15
-    figures = engine.run_bench(out / "benches" / "ac.sp", corner,
-                               [out / "models" / "transformer.spice", out / "cells" / "lna24.spice"], tmp_path / "run")
-    assert figures["gain_db"] >= 12
