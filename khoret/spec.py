@@ -1,8 +1,10 @@
 # ---------------------------------------------------------------------------
 # spec.py: reading and checking spec files
 # ---------------------------------------------------------------------------
+import copy
 import math
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -13,6 +15,14 @@ class SpecError(ValueError):
     def __init__(self, path, key, reason):
         self.path, self.key, self.reason = str(path), key, reason
         super().__init__(f"{path}: {key}: {reason}")
+
+
+class KitError(SpecError):
+    """PDK_ROOT unset or empty, or a kit that is not under it."""
+
+    def __init__(self, reason):
+        self.path, self.key, self.reason = "", "PDK_ROOT", reason
+        ValueError.__init__(self, reason)
 
 
 # ---------------------------------------------------------------------------
@@ -54,7 +64,13 @@ VARIABLE = {
     "seed":  (float, None, None),
     "about": (str, None, None),
 }
-VARIABLE_OPTIONAL = {"unit": (str, None, None), "point": (str, None, None)}
+VARIABLE_OPTIONAL = {"unit": (str, None, None), "point": (str, None, None), "seed_input": (bool, None, None)}
+
+# DEVICE.size, or COPY.size/UNIT.size for a MOS device drawn as copies of a
+# unit, whose SCALED sizes are the unit's times the count and SHARED the unit's
+REFERENCE = re.compile(r"([A-Za-z]\w*)\.(\w+)(?:\s*/\s*([A-Za-z]\w*)\.(\w+))?")
+SCALED    = ("w", "ng")
+SHARED    = ("l",)
 
 TOP = {"kit", "cell", "variables", "transformer", "point"}
 
@@ -63,6 +79,10 @@ TOP = {"kit", "cell", "variables", "transformer", "point"}
 # Values
 # ---------------------------------------------------------------------------
 def _value(path, key, value, kind, least, greatest):
+    if kind is bool:
+        if not isinstance(value, bool):
+            raise SpecError(path, key, f"must be true or false, not {value!r}")
+        return value
     if kind is str:
         if not isinstance(value, str) or not value.strip():
             raise SpecError(path, key, "must be a non-empty string")
@@ -98,8 +118,95 @@ def _table(path, key, table, schema, optional=None):
     return checked
 
 
-def kits_root():
-    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+def kits_root(kit="ihp-sg13g2"):
+    """The folder PDK_ROOT names, which must hold the kit."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root.strip():
+        raise KitError(f"PDK_ROOT is unset or empty, and must name the folder that holds {kit}")
+    if not (Path(root) / kit).is_dir():
+        raise KitError(f"{kit} is not under PDK_ROOT ({root})")
+    return Path(root)
+
+
+def _on_grid(value, variable):
+    steps = (value - variable["min"]) / variable["step"]
+    return abs(steps - round(steps)) <= 1e-6
+
+
+# ---------------------------------------------------------------------------
+# References from variables to the design point
+# ---------------------------------------------------------------------------
+def _find(path, key, name):
+    for group, devices in DEVICES.items():
+        if name in devices:
+            return group, name
+    raise SpecError(path, key, f"{name} is no device of the design point")
+
+
+def _reference(path, key, text):
+    """The device, size and unit device that a variable's point names."""
+    match = REFERENCE.fullmatch(text.strip())
+    if not match:
+        raise SpecError(path, key, f"{text!r} is neither DEVICE.size nor COPY.size/UNIT.size")
+    name, size, unit_name, unit_size = match.groups()
+    device = _find(path, key, name)
+    schema = DEVICES[device[0]][name]
+    if size not in schema:
+        raise SpecError(path, key, f"{name} has no size {size}")
+    if unit_name is None:
+        return {"device": device, "size": size, "unit": None}
+
+    unit = _find(path, key, unit_name)
+    if unit_name == name:
+        raise SpecError(path, key, f"a ratio needs two devices, not {name} twice")
+    if schema is not MOS or DEVICES[unit[0]][unit_name] is not MOS:
+        raise SpecError(path, key, f"a ratio compares two MOS devices, and {name} or {unit_name} is not one")
+    if unit_size != size:
+        raise SpecError(path, key, f"a ratio compares the same size of two devices, not {size} with {unit_size}")
+    if size not in SCALED:
+        raise SpecError(path, key, f"a ratio is of {' or '.join(SCALED)}, which add up over copies, not of {size}")
+    return {"device": device, "size": size, "unit": unit}
+
+
+def _point_value(point, reference):
+    group, name = reference["device"]
+    value = point[group][name][reference["size"]]
+    if reference["unit"] is not None:
+        unit_group, unit_name = reference["unit"]
+        value = value / point[unit_group][unit_name][reference["size"]]
+    return value
+
+
+def _check_point(path, variables, point):
+    """The design point against the variables that name its sizes."""
+    for name, variable in variables.items():
+        if "point" not in variable:
+            continue
+        reference = _reference(path, f"variables.{name}.point", variable["point"])
+        group, device = reference["device"]
+        key = f"point.{group}.{device}.{reference['size']}"
+        value = _point_value(point, reference)
+        shown = f"{variable['point']} = {value:g}"
+        if not variable["min"] <= value <= variable["max"]:
+            raise SpecError(path, key, f"{shown} is outside the range {variable['min']:g} to {variable['max']:g} of variables.{name}")
+        if not _on_grid(value, variable):
+            raise SpecError(path, key, f"{shown} is not on the grid of variables.{name}, step {variable['step']:g} from {variable['min']:g}")
+        if reference["unit"] is None:
+            continue
+
+        # copies of the unit device
+        unit_group, unit = reference["unit"]
+        for size in SCALED + SHARED:
+            copies = value if size in SCALED else 1
+            expected = copies * point[unit_group][unit][size]
+            found = point[group][device][size]
+            if abs(found - expected) > 1e-9 * max(1.0, abs(expected)):
+                raise SpecError(path, f"point.{group}.{device}.{size}",
+                                f"{device}.{size} = {found:g} must be {expected:g}, so that {device} is "
+                                f"{value:g} copies of {unit} as variables.{name} makes it")
+
+    if point["core"]["Q1"]["nx"] % 2:
+        raise SpecError(path, "point.core.Q1.nx", "must be even, so that it can be halved")
 
 
 # ---------------------------------------------------------------------------
@@ -118,9 +225,16 @@ def _variables(path, table):
             raise SpecError(path, f"{key}.step", "must be greater than zero")
         if not variable["min"] <= variable["seed"] <= variable["max"]:
             raise SpecError(path, f"{key}.seed", f"{variable['seed']} is outside {variable['min']} to {variable['max']}")
-        steps = (variable["seed"] - variable["min"]) / variable["step"]
-        if abs(steps - round(steps)) > 1e-6:
+        if not _on_grid(variable["seed"], variable):
             raise SpecError(path, f"{key}.seed", f"{variable['seed']} is not on the grid of step {variable['step']} from {variable['min']}")
+        if variable.get("seed_input") is False:
+            raise SpecError(path, f"{key}.seed_input", "must be true where it is given")
+        if "point" in variable and "seed_input" in variable:
+            raise SpecError(path, key, "names a point and is marked as a seed input, and must be only one of the two")
+        if "point" not in variable and "seed_input" not in variable:
+            raise SpecError(path, key, "names no point and is not marked as a seed input (seed_input = true)")
+        if "point" in variable:
+            _reference(path, f"{key}.point", variable["point"])
         checked[name] = variable
     return checked
 
@@ -151,14 +265,6 @@ def _point(path, table):
     return point
 
 
-def _device(point, reference):
-    name, _, size = reference.partition(".")
-    for group in DEVICES:
-        if name in point[group]:
-            return point[group][name].get(size)
-    return None
-
-
 def load(path):
     """The checked contents of a spec file, or SpecError naming the key."""
     path = Path(path)
@@ -179,8 +285,10 @@ def load(path):
             raise SpecError(path, name, "missing key")
 
     kit = _value(path, "kit", data["kit"], str, None, None)
-    if not (kits_root() / kit).is_dir():
-        raise SpecError(path, "kit", f"{kit} is not installed under {kits_root()}")
+    try:
+        kits_root(kit)
+    except KitError as error:
+        raise SpecError(path, "kit", error.reason) from None
     cell = _value(path, "cell", data["cell"], str, None, None)
     variables = _variables(path, data["variables"])
     transformer = _table(path, "transformer", data["transformer"], TRANSFORMER)
@@ -188,17 +296,42 @@ def load(path):
         raise SpecError(path, "transformer.turns_secondary", "must not be fewer than turns_primary")
     point = _point(path, data["point"])
 
-    # device sizes that are design variables
-    for name, variable in variables.items():
-        if "point" not in variable:
-            continue
-        value = _device(point, variable["point"])
-        if value is None:
-            raise SpecError(path, f"variables.{name}.point", f"{variable['point']} names no device size")
-        if not variable["min"] <= value <= variable["max"]:
-            raise SpecError(path, f"point: {variable['point']}", f"{value} is outside the range of variables.{name}")
-    if point["core"]["Q1"]["nx"] % 2:
-        raise SpecError(path, "point.core.Q1.nx", "must be even, so that it can be halved")
+    _check_point(path, variables, point)
 
     return {"path": str(path), "kit": kit, "cell": cell, "variables": variables,
             "transformer": transformer, "point": point}
+
+
+# ---------------------------------------------------------------------------
+# Moving a variable
+# ---------------------------------------------------------------------------
+def set_variable(spec, name, value):
+    """A copy of a loaded spec with one variable moved to value, checked again."""
+    path, key = spec["path"], f"variables.{name}"
+    if name not in spec["variables"]:
+        raise SpecError(path, key, "unknown variable")
+    variable = spec["variables"][name]
+    if "point" not in variable:
+        raise SpecError(path, key, "is a seed input and drives no device size")
+    value = _value(path, key, value, float, variable["min"], variable["max"])
+    if not _on_grid(value, variable):
+        raise SpecError(path, key, f"{value:g} is not on the grid of step {variable['step']:g} from {variable['min']:g}")
+
+    # write the sizes
+    moved = copy.deepcopy(spec)
+    point = moved["point"]
+    reference = _reference(path, f"{key}.point", variable["point"])
+    group, device = reference["device"]
+    sizes = dict(point[group][device])
+    if reference["unit"] is None:
+        sizes[reference["size"]] = value
+    else:
+        unit_group, unit = reference["unit"]
+        for size in SCALED:
+            sizes[size] = round(value * point[unit_group][unit][size], 9)
+        for size in SHARED:
+            sizes[size] = point[unit_group][unit][size]
+
+    point[group][device] = _table(path, f"point.{group}.{device}", sizes, DEVICES[group][device])
+    _check_point(path, moved["variables"], point)
+    return moved

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from khoret import spec
+from khoret import cli, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "lna24.toml"
@@ -37,6 +37,19 @@ def test_project_spec_reads():
     assert data["variables"]["stack_current_ua"]["seed"] == 90
     assert data["point"]["core"]["Q1"]["nx"] % 2 == 0
     assert data["transformer"]["k_source"] and data["transformer"]["q_source"]
+
+
+def test_seed_inputs_name_no_point():
+    variables = spec.load(SPEC)["variables"]
+    for name in ("rb_ohm", "turns_ratio", "stack_current_ua"):
+        assert variables[name]["seed_input"] is True and "point" not in variables[name]
+
+
+def test_mirror_ratio_is_copies_of_the_unit():
+    data = spec.load(SPEC)
+    bias = data["point"]["bias"]
+    assert data["variables"]["mirror_ratio"]["point"] == "MP3.w/MP2.w"
+    assert bias["MP3"]["w"] / bias["MP2"]["w"] == data["variables"]["mirror_ratio"]["seed"] == 3
 
 
 # ---------------------------------------------------------------------------
@@ -137,3 +150,193 @@ def test_secondary_fewer_turns(tmp_path):
 def test_kit_not_installed(tmp_path):
     error = error_of(variant(tmp_path, "kit  = \"ihp-sg13g2\"", "kit  = \"nokit\""))
     assert error.key == "kit" and "nokit" in error.reason
+
+
+# ---------------------------------------------------------------------------
+# A variable names a point or is a seed input
+# ---------------------------------------------------------------------------
+def test_point_and_seed_input(tmp_path):
+    error = error_of(variant(tmp_path, "seed_input = true}", "seed_input = true, point = \"M1.w\"}"))
+    assert error.key == "variables.rb_ohm" and "only one" in error.reason
+
+
+def test_neither_point_nor_seed_input(tmp_path):
+    error = error_of(variant(tmp_path, "to secondary\", seed_input = true}", "to secondary\"}"))
+    assert error.key == "variables.turns_ratio" and "seed input" in error.reason
+
+
+def test_seed_input_false(tmp_path):
+    error = error_of(variant(tmp_path, "seed_input = true}", "seed_input = false}"))
+    assert error.key == "variables.rb_ohm.seed_input"
+
+
+def test_seed_input_not_boolean(tmp_path):
+    error = error_of(variant(tmp_path, "seed_input = true}", "seed_input = \"yes\"}"))
+    assert error.key == "variables.rb_ohm.seed_input" and "true or false" in error.reason
+
+
+# ---------------------------------------------------------------------------
+# Ratio references
+# ---------------------------------------------------------------------------
+MP3 = "MP3  = {w = 12,   l = 2,    ng = 3}"
+
+
+@pytest.mark.parametrize("new, key, reason", [
+    ("MP3  = {w = 10,   l = 2,    ng = 3}", "point.bias.MP3.w", "grid"),
+    ("MP3  = {w = 36,   l = 2,    ng = 9}", "point.bias.MP3.w", "outside"),
+    ("MP3  = {w = 4,    l = 2,    ng = 1}", "point.bias.MP3.w", "outside"),
+    ("MP3  = {w = 12,   l = 2,    ng = 2}", "point.bias.MP3.ng", "copies"),
+    ("MP3  = {w = 12,   l = 2,    ng = 4}", "point.bias.MP3.ng", "copies"),
+    ("MP3  = {w = 12,   l = 1,    ng = 3}", "point.bias.MP3.l", "copies"),
+    ("MP3  = {w = 12,   l = 3,    ng = 3}", "point.bias.MP3.l", "copies"),
+])
+def test_ratio_point_fails(tmp_path, new, key, reason):
+    error = error_of(variant(tmp_path, MP3, new))
+    assert error.key == key and reason in error.reason
+    assert "mirror_ratio" in error.reason
+
+
+def test_unit_fingers_scale_the_copy(tmp_path):
+    error = error_of(variant(tmp_path, "MP2  = {w = 4,    l = 2,    ng = 1}", "MP2  = {w = 4,    l = 2,    ng = 2}"))
+    assert error.key == "point.bias.MP3.ng" and "must be 6" in error.reason
+
+
+@pytest.mark.parametrize("new", ["MP3  = {w = 8,    l = 2,    ng = 2}", "MP3  = {w = 32,   l = 2,    ng = 8}"])
+def test_ratio_at_the_limit(tmp_path, new):
+    spec.load(variant(tmp_path, MP3, new))
+
+
+@pytest.mark.parametrize("reference, reason", [
+    ("MP3.w/",        "neither"),
+    ("MP3 w",         "neither"),
+    ("MP3.w*MP2.w",   "neither"),
+    (" ",             "non-empty"),
+    ("MP9.w/MP2.w",   "MP9 is no device"),
+    ("MP3.w/MP9.w",   "MP9 is no device"),
+    ("MP3.nx/MP2.nx", "no size nx"),
+    ("MP3.w/MP3.w",   "two devices"),
+    ("CDEC.w/CIN.w",  "two MOS devices"),
+    ("QR.nx/MP2.nx",  "two MOS devices"),
+    ("MP3.w/MP2.l",   "same size"),
+    ("MP3.l/MP2.l",   "add up over copies"),
+])
+def test_garbled_reference(tmp_path, reference, reason):
+    error = error_of(variant(tmp_path, "point = \"MP3.w/MP2.w\"", f"point = \"{reference}\""))
+    assert error.key == "variables.mirror_ratio.point" and reason in error.reason
+
+
+def test_direct_point_off_grid(tmp_path):
+    error = error_of(variant(tmp_path, "M1   = {w = 30,", "M1   = {w = 30.5,"))
+    assert error.key == "point.core.M1.w" and "grid" in error.reason
+
+
+def test_direct_reference_to_no_device(tmp_path):
+    error = error_of(variant(tmp_path, "point = \"M1.w\"", "point = \"M9.w\""))
+    assert error.key == "variables.m1_width_um.point" and "M9" in error.reason
+
+
+# ---------------------------------------------------------------------------
+# Moving a variable
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("ratio", [2, 4, 8])
+def test_set_ratio_draws_copies(ratio):
+    data = spec.load(SPEC)
+    moved = spec.set_variable(data, "mirror_ratio", ratio)
+    assert moved["point"]["bias"]["MP3"] == {"w": 4 * ratio, "l": 2, "ng": ratio}
+    assert isinstance(moved["point"]["bias"]["MP3"]["ng"], int)
+    assert data["point"]["bias"]["MP3"] == {"w": 12, "l": 2, "ng": 3}
+
+
+def test_set_ratio_from_a_unit_of_two_fingers(tmp_path):
+    path = variant(tmp_path, "MP2  = {w = 4,    l = 2,    ng = 1}", "MP2  = {w = 4,    l = 1,    ng = 2}")
+    path.write_text(path.read_text().replace(MP3, "MP3  = {w = 12,   l = 1,    ng = 6}"))
+    moved = spec.set_variable(spec.load(path), "mirror_ratio", 4)
+    assert moved["point"]["bias"]["MP3"] == {"w": 16, "l": 1, "ng": 8}
+
+
+@pytest.mark.parametrize("name, value, device, size", [
+    ("m1_width_um", 20, "M1", "w"),
+    ("m1_length_um", 0.13, "M1", "l"),
+    ("nx", 8, "Q1", "nx"),
+])
+def test_set_direct_size(name, value, device, size):
+    moved = spec.set_variable(spec.load(SPEC), name, value)
+    group = "core" if device in moved["point"]["core"] else "bias"
+    assert moved["point"][group][device][size] == value
+
+
+@pytest.mark.parametrize("name, value, key, reason", [
+    ("mirror_ratio", 2.5, "variables.mirror_ratio", "grid"),
+    ("mirror_ratio", 9, "variables.mirror_ratio", "above"),
+    ("mirror_ratio", 1, "variables.mirror_ratio", "below"),
+    ("mirror_ratio", "4", "variables.mirror_ratio", "number"),
+    ("mirror_ratio", True, "variables.mirror_ratio", "number"),
+    ("rb_ohm", 80, "variables.rb_ohm", "seed input"),
+    ("colour", 1, "variables.colour", "unknown"),
+])
+def test_set_variable_fails(name, value, key, reason):
+    with pytest.raises(spec.SpecError) as caught:
+        spec.set_variable(spec.load(SPEC), name, value)
+    assert caught.value.key == key and reason in caught.value.reason
+
+
+def test_set_ratio_past_the_device_limit(tmp_path):
+    path = variant(tmp_path, "MP2  = {w = 4,    l = 2,    ng = 1}", "MP2  = {w = 20,   l = 2,    ng = 1}")
+    path.write_text(path.read_text().replace(MP3, "MP3  = {w = 60,   l = 2,    ng = 3}"))
+    with pytest.raises(spec.SpecError) as caught:
+        spec.set_variable(spec.load(path), "mirror_ratio", 6)
+    assert caught.value.key == "point.bias.MP3.w" and "above" in caught.value.reason
+
+
+def test_set_ratio_to_part_of_a_finger(tmp_path):
+    path = variant(tmp_path, "max = 8,    step = 1,    seed = 3,", "max = 8,    step = 0.5,  seed = 3,")
+    with pytest.raises(spec.SpecError) as caught:
+        spec.set_variable(spec.load(path), "mirror_ratio", 2.5)
+    assert caught.value.key == "point.bias.MP3.ng" and "whole number" in caught.value.reason
+
+
+# ---------------------------------------------------------------------------
+# PDK_ROOT
+# ---------------------------------------------------------------------------
+def test_kits_root_reads_the_environment(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert spec.kits_root() == tmp_path
+
+
+@pytest.mark.parametrize("value", [None, "", "  "])
+def test_pdk_root_unset_or_empty(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(spec.KitError, match="PDK_ROOT"):
+        spec.kits_root()
+    error = error_of(SPEC)
+    assert error.key == "kit" and "PDK_ROOT" in error.reason
+
+
+def test_pdk_root_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spec.KitError, match="ihp-sg13g2 is not under PDK_ROOT"):
+        spec.kits_root()
+    error = error_of(SPEC)
+    assert error.key == "kit" and "PDK_ROOT" in error.reason and "ihp-sg13g2" in error.reason
+
+
+def test_kit_name_not_under_pdk_root():
+    with pytest.raises(spec.KitError, match="nokit is not under PDK_ROOT"):
+        spec.kits_root("nokit")
+
+
+@pytest.mark.parametrize("empty_folder", [False, True])
+def test_render_without_the_kit_prints_one_line(tmp_path, monkeypatch, capsys, empty_folder):
+    if empty_folder:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    else:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    code = cli.main(["render", str(SPEC), "--out", str(tmp_path / "out")])
+    message = capsys.readouterr().err.strip()
+    assert code != 0
+    assert len(message.splitlines()) == 1 and "PDK_ROOT" in message
+    assert not (tmp_path / "out").exists()
