@@ -2,13 +2,11 @@
 # test_benches.py: lna24 testbenches on stand-ins with hand values
 # ---------------------------------------------------------------------------
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from khoret import render
+from khoret import engine, render
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,16 +25,9 @@ PARAMS = {
 COUPLING = 10e-9
 REFERENCE_KELVIN = 290.0
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*error\b", re.I)
-
-
-class BenchError(RuntimeError):
-    pass
-
 
 # ---------------------------------------------------------------------------
-# Deck, run and figures
+# Deck and run
 # ---------------------------------------------------------------------------
 def signoff_deck(text, temp, params):
     """The rendered deck as signoff runs it: its own title, .temp, and the
@@ -44,47 +35,18 @@ def signoff_deck(text, temp, params):
     lines = text.splitlines()[1:]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not ends:
-        raise BenchError("the deck has no .end line")
+        raise engine.SimulationError("the deck has no .end line")
     body = lines[:ends[-1]]
     values = [f".param {name}={float(value)!r}" for name, value in params.items()]
     header = [f"* run at test, {params['vdd']} V, {temp} C", f".temp {temp}", *values, ".include lna24.spice"]
     return "\n".join(header + body + values + [".end"]) + "\n"
 
 
-def figures(log, returncode, names):
-    errors = [line for line in log.splitlines() if ERROR.match(line)]
-    if errors:
-        raise BenchError(errors[0].strip())
-    if returncode != 0:
-        raise BenchError(f"ngspice exit code {returncode}")
-
-    printed = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            printed[match.group(1)] = match.group(2)
-
-    values = {}
-    for name in names:
-        if name not in printed:
-            raise BenchError(f"{name} was not printed")
-        try:
-            value = float(printed[name])
-        except ValueError:
-            raise BenchError(f"{name} = {printed[name]} is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} = {printed[name]} is not finite")
-        values[name] = value
-    return values
-
-
 def simulate(folder, bench, standin, names, temp=27, **changes):
     params = {**PARAMS, **changes}
     text = render.environment(ROOT / "benches").get_template(f"{bench}.sp.j2").render({})
     (folder / "lna24.spice").write_text(standin)
-    (folder / f"{bench}.sp").write_text(signoff_deck(text, temp, params))
-    result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True)
-    return figures(result.stdout + "\n" + result.stderr, result.returncode, names)
+    return engine.run(signoff_deck(text, temp, params), folder, names=names)
 
 
 def standin(*elements):
@@ -227,7 +189,7 @@ def test_gain_and_input_impedance_of_amplifier(tmp_path):
 
 @pytest.mark.spice
 def test_gain_without_input_voltage_fails(tmp_path):
-    with pytest.raises(BenchError, match="divide"):
+    with pytest.raises(engine.SimulationError, match="divide"):
         simulate(tmp_path, "ac", standin("Vshort rf_in vss 0", "Rout rf_out vss 100"), ["gain_db"])
 
 
@@ -268,7 +230,7 @@ def test_noise_figure_of_amplifier(tmp_path, temp, source):
 
 @pytest.mark.spice
 def test_noise_figure_without_gain_fails(tmp_path):
-    with pytest.raises(BenchError, match="exit code 1"):
+    with pytest.raises(engine.SimulationError, match="exit code 1"):
         simulate(tmp_path, "noise", standin("Rin rf_in vss 50", "Rout rf_out vss 50"), ["nf_db"])
 
 
@@ -314,7 +276,7 @@ def test_stability_of_passive_t(tmp_path, network, core, end):
 
 @pytest.mark.spice
 def test_stability_without_reverse_path_fails(tmp_path):
-    with pytest.raises(BenchError, match="divide"):
+    with pytest.raises(engine.SimulationError, match="divide"):
         simulate(tmp_path, "sp", standin("Rin rf_in vss 50", "Rout rf_out vss 50"), ["k_min"])
 
 
@@ -379,25 +341,3 @@ def test_reflection_worst_of_band(tmp_path, element, impedance, edge):
 
     result = simulate(tmp_path, "sp", standin("Rin rf_in rf_leg 50", element, f"Rweak rf_in rf_out {WEAK}"), ["s11_db"])
     assert result["s11_db"] == pytest.approx(max(gamma), abs=1e-3)
-
-
-# ---------------------------------------------------------------------------
-# Figures from a log
-# ---------------------------------------------------------------------------
-def test_figures_are_read():
-    assert figures("Circuit: x\nk_min = 1.25\ndelta_max = 0.5\n", 0, ["k_min", "delta_max"]) == {"k_min": 1.25, "delta_max": 0.5}
-
-
-@pytest.mark.parametrize("log, returncode, match", [
-    ("delta_max = 0.5\n", 0, "not printed"),
-    ("k_min = \n", 0, "not printed"),
-    ("k_min = 1.2.5\n", 0, "not a number"),
-    ("k_min = -NAN\n", 0, "not finite"),
-    ("k_min = INF\n", 0, "not finite"),
-    ("Error: no such vector k\nk_min = 1.25\n", 0, "no such vector"),
-    ("Error: argument out of range for divide\n", 1, "divide"),
-    ("k_min = 1.25\n", 1, "exit code 1"),
-])
-def test_bad_figures_fail(log, returncode, match):
-    with pytest.raises(BenchError, match=match):
-        figures(log, returncode, ["k_min"])
