@@ -31,25 +31,34 @@ Open items, including every row that is not met yet, are in `signoff/pending`.
 
 ### 1.1 Figures
 
-The schematic figures below come from `signoff sim signoff/lna24.toml BENCH
---corner CORNER --schematic --samples 0` on the hand design point of
-`spec/lna24.toml`. They are not signed off: the rows are judged on the
-extracted netlist, which does not exist yet (see `signoff/pending`).
+The schematic figures below come from `make sim BENCH=NAME CORNER=CORNER`,
+which runs `signoff sim signoff/lna24.toml NAME --corner CORNER --schematic
+--samples 0` on the hand design point of `spec/lna24.toml`, with the
+transformer's winding resistance at each corner's TopMetal2 sheet resistance.
+They are not signed off. Every row is judged on the extracted netlist, which
+does not exist yet (see `signoff/pending`).
 
 | Figure            | tt (27 C) | ss (125 C) | ff (-40 C) | Limit      |
 |-------------------|-----------|------------|------------|------------|
-| supply current    | 113.8 uA  | 129.5 uA   | 104.6 uA   | <= 300 uA  |
-| gain at 2.44 GHz  | 13.50 dB  | 12.30 dB   | 14.25 dB   | >= 12 dB   |
-| noise figure      | 3.94 dB   | 5.39 dB    | 2.93 dB    | <= 5.5 dB  |
+| TopMetal2 sheet   | 11 mohm   | 14.5 mohm  | 7.5 mohm   |            |
+| supply current    | 114.1 uA  | 129.5 uA   | 105.2 uA   | <= 300 uA  |
+| gain at 2.44 GHz  | 13.64 dB  | 12.30 dB   | 14.46 dB   | >= 12 dB   |
+| noise figure      | 3.73 dB   | 5.39 dB    | 2.65 dB    | <= 5.5 dB  |
 | worst S11 in band | -14.7 dB  | -16.5 dB   | -12.1 dB   | <= -10 dB  |
-| least K           | 1.71      | 2.46       | 1.06       | > 1        |
-| greatest delta    | 0.81      | 0.78       | 0.83       | < 1        |
-| rf_out bias       | 0.534 V   | 0.482 V    | 0.595 V    |            |
+| least K           | 1.25      | 2.46       | 0.32       | > 1        |
+| greatest delta    | 0.82      | 0.78       | 0.86       | < 1        |
+| rf_out bias       | 0.533 V   | 0.482 V    | 0.593 V    |            |
 
-The margins of gain at ss and of K at ff are thin. With the windings at the
-low-end TopMetal2 sheet resistance K falls to 0.32 at ff, and 10 fF of wiring
-at `rf_out` takes the gain at ss to 11.8 dB; both are listed misses. The
-layout measures 201,504 um2 in its bounding box (`signoff run`).
+Over 40 mismatch samples (`SIM='--schematic --samples 40'`) the least gain is
+12.43, 11.13 and 13.38 dB at tt, ss and ff, with a sigma of 0.56, 0.56 and
+0.49 dB, and the greatest supply current is 142.6, 157.4 and 133.5 uA.
+
+The hand point fails two rows on the schematic. K falls to 0.32 at ff, where
+the windings have the least loss, and 12 of 40 mismatch samples miss 12 dB of
+gain at ss. The margins of gain (0.30 dB) and noise figure (0.11 dB) at ss are
+thin, and 10 fF more at `rf_out` takes the gain at ss to 11.82 dB (`SIM=
+'--schematic --samples 0 --at cload=110e-15'`). The layout measures
+201,504 um2 in its bounding box (`signoff run`).
 
 ## 2 Set-up and use
 
@@ -90,4 +99,4 @@ The folders are listed below.
 | `layout/`  | the KLayout script that draws the block                     |
 | `signoff/` | sign-off configuration, locked limits and open items        |
 | `tests/`   | tests, with own inputs in `tests/cases/`                    |
-| `doc/`     | design review and datasheet                                 |
+| `doc/`     | design review                                               |
