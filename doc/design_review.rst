@@ -35,7 +35,7 @@ finding that nothing covers yet names the step of the plan that will.
      - 10.6 to 11.4 dB at tt and 10.2 dB at ss with RB = 150 ohm
      - serious
      - Gm = (1 - RB G_loss)/sqrt(Rs RB), with the winding Q falling with the metal's temperature coefficient
-     - ``test_design.py::test_gain_against_hand_estimate`` at tt and ss; ``gain`` row at ss
+     - ``test_design.py::test_gain_against_hand_estimate`` at tt, ss and ff, with the device capacitances of the kit models at the operating point and the measured resistance at ``e`` (listed misses at tt and ff, 1.57 and 2.24 dB above the bench); ``test_hand_estimate_follows_doubled_output_capacitance``; ``gain`` row at ss
    * - DR3
      - The L-match shunt inductor is not the bare primary
      - 0.52 pF at ``e`` at T = 2 gives S11 of -5.8 dB

@@ -20,6 +20,10 @@ CORNER_KEYS = ("name", "process", "res", "cap", "hbt", "vdd", "temp")
 # so that an empty or garbled value fails instead of dropping out.
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
+# The resource report that closes a batch run with an analysis card holds one
+# line of that form, which is no figure.
+REPORT = re.compile(r"^\s*Stack\s*=\s*\d+\s*bytes\.\s*$")
+
 # ngspice carries on with exit code 0 past an instance line it can't read and
 # past a control command it doesn't know, so those messages fail a run too.
 FAILURE = re.compile(r"^\s*error|is not a valid .* line, ignored|no such command available", re.IGNORECASE)
@@ -89,7 +93,7 @@ def parse(output, names=()):
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
-        if not match:
+        if not match or REPORT.match(line):
             continue
         name, text = match.group(1), match.group(2).strip()
         try:

@@ -2,56 +2,95 @@
 # test_design.py: the design point against the hand budget
 # ---------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from khoret import engine, render, spec, transformer
+from khoret import engine, render, transformer
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "benches"
-RPPD_SHEET = 260.0       # ohm per square, typical
-RPPD_HEAD = 35.0         # ohm um, each end
-OUTPUT_DEVICES = 40e-15  # Q1 collector, M1 drain and wiring at rf_out
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases" / "benches"
+CORNERS = ("tt", "ss", "ff")
+BENCHES = ("dc", "ac", "sp")
+
+# a factor of 2 in gain is 6 dB
+GAIN_TOLERANCE_DB        = 1.5
+CAPACITANCE_TOLERANCE_DB = 1.0
+
+DEVICE_CAPACITANCES = ("q1_cbc_ff", "q1_cbcx_ff", "q1_cbep_ff", "q1_cbco_ff", "q1_cbcp_ff",
+                       "m1_cdd_ff", "m1_cgdol_ff", "m1_cjd_ff", "rfb_end_ff", "rd_end_ff")
+OUTPUT_NODE_FIGURES = DEVICE_CAPACITANCES + ("r_rd_ohm", "r_rb_ohm", "r_rsp_ohm", "c_cd_ff")
 
 pytestmark = pytest.mark.spice
 
 
 @pytest.fixture(scope="module")
-def design(tmp_path_factory):
+def build(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     data = render.render_all(ROOT / "spec" / "lna24.toml", root=ROOT, out=out)
     includes = [out / "models" / "transformer.spice", out / "cells" / "lna24.spice"]
+    return data, out, includes
+
+
+@pytest.fixture(scope="module")
+def design(build):
+    data, out, includes = build
     corners = engine.corners(ROOT / "signoff" / "lna24.limits.toml")
     figures = {}
-    for corner in ("tt", "ss"):
+    for corner in CORNERS:
         figures[corner] = {}
-        for bench in ("dc", "ac", "sp"):
+        for bench in BENCHES:
             figures[corner].update(engine.run_bench(out / "benches" / f"{bench}.sp", corners[corner], includes,
                                                     out / "runs" / f"{corner}_{bench}"))
         figures[corner].update(engine.run_bench(CASES / "e_node.sp", corners[corner], includes,
                                                 out / "runs" / f"{corner}_e"))
+        figures[corner].update(output_node(engine.run_bench(CASES / "rf_out_node.sp", corners[corner], includes,
+                                                            out / "runs" / f"{corner}_rf_out")))
     return data, corners, figures
 
 
-def rppd(size):
-    return RPPD_SHEET * size["l"] / size["w"] + 2 * RPPD_HEAD / size["w"]
+def output_node(figures):
+    """The figures of rf_out_node.sp, each one present and finite."""
+    missing = [name for name in OUTPUT_NODE_FIGURES if name not in figures]
+    if missing:
+        raise engine.SimulationError(f"rf_out_node: {', '.join(missing)} not printed")
+    for name in OUTPUT_NODE_FIGURES:
+        if not math.isfinite(figures[name]):
+            raise engine.SimulationError(f"rf_out_node: {name} = {figures[name]} is not finite")
+    return figures
 
 
-def hand_gain_db(data, corner):
+# ---------------------------------------------------------------------------
+# Hand estimate
+# ---------------------------------------------------------------------------
+# The estimate takes the L-match as matched to rsource at the measured
+# resistance at e, the secondary at the turns ratio T, and base, gate and the
+# PMOS source as AC grounds for the capacitances at rf_out. It leaves out the
+# secondary's rise above T towards its resonance, the Miller feedback through
+# Q1 and M1 from those nodes, the transcapacitances of M1, the output
+# conductance of Q1, M1 and RFB, and the substrate network of Q1.
+def hand_gain_db(data, corner, figures):
     """Gain of the architecture's budget: (1 - RB G_loss)/sqrt(Rs RB) into the output node."""
-    point, stated = data["point"], data["transformer"]
+    stated = data["transformer"]
     model = transformer.model_parameters(stated, stated)
     omega = 2 * math.pi * corner["params"]["fcenter"]
-    hot = 1 + model["tc1"] * (corner["temp"] - model["tnom"])
     ratio = model["turns_ratio"]
-    rb = data["variables"]["rb_ohm"]["seed"]
-    loss = (1 / (stated["q_primary"] / hot * omega * model["l_primary"])
-            + ratio ** 2 / (stated["q_secondary"] / hot * omega * model["l_secondary"])
-            + ratio ** 2 / rppd(point["core"]["RB"])
-            + 1 / rppd(point["core"]["RSP"]))
+    rb = figures["r_e_ohm"]
+
+    # loss at e
+    r_primary, r_secondary = transformer.series_resistances(stated, stated, corner["temp"],
+                                                            corner["params"]["tm2_sheet"])
+    loss = (r_primary / (omega * model["l_primary"]) ** 2
+            + ratio ** 2 * r_secondary / (omega * model["l_secondary"]) ** 2
+            + ratio ** 2 / figures["r_rb_ohm"]
+            + 1 / figures["r_rsp_ohm"])
     transconductance = (1 - rb * loss) / math.sqrt(corner["params"]["rsource"] * rb)
-    output = complex(1 / rppd(point["core"]["RD"]), omega * (corner["params"]["cload"] + OUTPUT_DEVICES))
+
+    # output node
+    damper = 1 / complex(figures["r_rd_ohm"], -1 / (omega * figures["c_cd_ff"] * 1e-15))
+    devices = sum(figures[name] for name in DEVICE_CAPACITANCES) * 1e-15
+    output = damper + 1j * omega * (corner["params"]["cload"] + devices)
     return 20 * math.log10(transconductance / abs(output))
 
 
@@ -67,16 +106,72 @@ def test_resistance_at_e_is_rb(design):
 # ---------------------------------------------------------------------------
 # DR2: gain against the hand estimate with the loss at e
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_gain_against_hand_estimate(design, corner):
     data, corners, figures = design
-    assert figures[corner]["gain_db"] == pytest.approx(hand_gain_db(data, corners[corner]), abs=1.5)
+    hand = hand_gain_db(data, corners[corner], figures[corner])
+    assert figures[corner]["gain_db"] == pytest.approx(hand, abs=GAIN_TOLERANCE_DB)
 
 
 def test_hand_estimate_sees_the_loss(design):
-    data, corners, _ = design
+    data, corners, figures = design
     lossless = dict(data, transformer=dict(data["transformer"], q_primary=1e6, q_secondary=1e6))
-    assert hand_gain_db(lossless, corners["tt"]) > hand_gain_db(data, corners["tt"]) + 1
+    hand = hand_gain_db(data, corners["tt"], figures["tt"])
+    assert hand_gain_db(lossless, corners["tt"], figures["tt"]) > hand + 1
+
+
+def test_hand_estimate_follows_doubled_output_capacitance(build, design):
+    data, out, includes = build
+    _, corners, figures = design
+    tt = figures["tt"]
+    corner = corners["tt"]
+    total = corner["params"]["cload"] + sum(tt[name] for name in DEVICE_CAPACITANCES) * 1e-15
+    loaded = dict(corner, params=dict(corner["params"], cload=corner["params"]["cload"] + total))
+    bench = engine.run_bench(out / "benches" / "ac.sp", loaded, includes, out / "runs" / "tt_ac_doubled")
+    hand_drop = hand_gain_db(data, loaded, tt) - hand_gain_db(data, corner, tt)
+    bench_drop = bench["gain_db"] - tt["gain_db"]
+    assert hand_drop < -3
+    assert hand_drop == pytest.approx(bench_drop, abs=CAPACITANCE_TOLERANCE_DB)
+
+
+# ---------------------------------------------------------------------------
+# Device figures at rf_out
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_output_node_figures_in_range(design, corner):
+    _, _, figures = design
+    for name in DEVICE_CAPACITANCES:
+        assert 0 <= figures[corner][name] < 100, name
+    assert 30 < sum(figures[corner][name] for name in DEVICE_CAPACITANCES) < 60
+    assert 500 < figures[corner]["c_cd_ff"] < 2000
+    for name in ("r_rd_ohm", "r_rb_ohm", "r_rsp_ohm"):
+        assert 500 < figures[corner][name] < 50000, name
+
+
+def test_output_node_fails_without_a_device(build, design, tmp_path):
+    _, out, includes = build
+    _, corners, _ = design
+    netlist, count = re.subn(r"^XM1\b", "XM9", includes[1].read_text(), flags=re.MULTILINE)
+    assert count == 1
+    stand_in = tmp_path / "lna24.spice"
+    stand_in.write_text(netlist)
+    with pytest.raises(engine.SimulationError, match="xm1"):
+        engine.run_bench(CASES / "rf_out_node.sp", corners["tt"], [includes[0], stand_in], tmp_path / "run")
+
+
+@pytest.mark.parametrize("name", ["m1_cdd_ff", "q1_cbcp_ff", "c_cd_ff"])
+def test_output_node_fails_on_a_missing_figure(design, name):
+    _, _, figures = design
+    partial = {key: value for key, value in figures["tt"].items() if key != name}
+    with pytest.raises(engine.SimulationError, match=name):
+        output_node(partial)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_output_node_fails_on_a_value_that_is_not_finite(design, value):
+    _, _, figures = design
+    with pytest.raises(engine.SimulationError, match="rfb_end_ff"):
+        output_node(dict(figures["tt"], rfb_end_ff=value))
 
 
 # ---------------------------------------------------------------------------

@@ -137,6 +137,32 @@ def test_figures_are_read():
     assert engine.parse(output, ["k_min", "delta_max"]) == {"k_min": 1.25, "delta_max": -0.5}
 
 
+REPORT = """Total analysis time (seconds) = 0.000164838
+Total elapsed time (seconds) = 0.006
+Total DRAM available = 24103.809 MB.
+Maximum ngspice program size =   16.809 MB.
+Shared ngspice pages =    8.969 MB.
+Stack = 0 bytes.
+Library pages =    1.883 MB.
+"""
+
+
+def test_resource_report_is_no_figure():
+    assert engine.parse("gain_db = 13.5\n" + REPORT, ["gain_db"]) == {"gain_db": 13.5}
+
+
+@pytest.mark.parametrize("line", ["Stack = 0 kbytes.", "Stack = 0 bytes", "stack_size = 0 bytes."])
+def test_lines_near_the_report_fail(line):
+    with pytest.raises(engine.SimulationError, match="is not a number"):
+        engine.parse(line + "\n")
+
+
+@pytest.mark.spice
+def test_run_with_operating_point_card(tmp_path):
+    deck = "op card\nr1 a 0 1k\nv1 a 0 1\n.op\n.control\nrun\nlet current_ma = -1e3*i(v1)\necho \"current_ma = $&current_ma\"\n.endc\n.end\n"
+    assert engine.run(deck, tmp_path, names=["current_ma"]) == {"current_ma": pytest.approx(1.0)}
+
+
 @pytest.mark.parametrize("text", ["1.7976931348623157e+308", "-1.7976931348623157e+308", "1.79769E+308"],
                          ids=["largest", "least", "largest_printed"])
 def test_largest_finite_figure_passes(text):
