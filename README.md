@@ -63,16 +63,20 @@ thin, and 10 fF more at `rf_out` takes the gain at ss to 11.82 dB (`SIM=
 ## 2 Set-up and use
 
 On a fresh machine the two commands below do all the set-up. The first builds
-every netlist and the layout from source and runs the sign-off; the second
-runs the tests.
+every netlist and the layout from source and runs the sign-off, and the second
+runs the tests. Both need `PDK_ROOT` to name the folder that holds
+`ihp-sg13g2`, and stop with a one-line message when it does not.
 
     make signoff
     make test
 
 `make netlists` renders the cells, the transformer model and the testbenches
 into `build/`, and `make layout` draws `build/gds/lna24.gds` with KLayout.
-`.ci/run` does all of the above from a clean clone and prints the open items
-and its own run time.
+Both are file-based, so a second call does nothing until a source changes.
+`make sim BENCH=ac CORNER=ss` runs one bench on the schematic at one corner,
+and `SIM='--schematic --samples 40'` adds the mismatch samples. `.ci/run`
+builds from a clean clone, runs the tests and the sign-off, and prints the
+open items and its own run time.
 
 ## 3 Tools
 
