@@ -385,34 +385,6 @@ def test_inverting_ratio_at_100mhz(tmp_path):
         assert simulated.real < 0 and abs(cmath.phase(simulated)) > math.pi / 2
 
 
-@pytest.mark.spice
-def test_winding_resistance_rises_hot(tmp_path):
-    parameters = transformer.model_parameters(SEED, STATED)
-    body = """
-x0 la 0 lb 0 inductor3
-vp la 0 dc 1
-vs lb 0 dc 1
-.control
-op
-let rp_cold = -1 / i(vp)
-let rs_cold = -1 / i(vs)
-print rp_cold rs_cold
-set temp = 125
-op
-let rp_hot = -1 / i(vp)
-let rs_hot = -1 / i(vs)
-print rp_hot rs_hot
-.endc
-"""
-    values, _ = run_ngspice(tmp_path, render(parameters), body)
-    rp_cold, rs_cold, rp_hot, rs_hot = need(values, "rp_cold", "rs_cold", "rp_hot", "rs_hot")
-    assert rp_cold == pytest.approx(parameters["r_primary"], rel=1e-4)
-    assert rs_cold == pytest.approx(parameters["r_secondary"], rel=1e-4)
-    hot_primary, hot_secondary = transformer.series_resistances(SEED, STATED, 125)
-    assert rp_hot == pytest.approx(hot_primary, rel=1e-4)
-    assert rs_hot == pytest.approx(hot_secondary, rel=1e-4)
-
-
 # ---------------------------------------------------------------------------
 # Winding resistance at the locked corners
 # ---------------------------------------------------------------------------
@@ -433,11 +405,16 @@ print rp rs
 """
 
 
-def corner_resistances(folder, corner):
-    parameters = transformer.model_parameters(DRAWN, STATED)
-    values, _ = run_ngspice(folder, render(parameters), RESISTANCE_DECK.format(temp=corner["temp"]),
-                            sheet=corner["params"]["tm2_sheet"])
+def winding_resistances(folder, geometry, temp, sheet):
+    """DC resistance of each winding of the rendered model in ngspice."""
+    folder.mkdir(exist_ok=True)
+    parameters = transformer.model_parameters(geometry, STATED)
+    values, _ = run_ngspice(folder, render(parameters), RESISTANCE_DECK.format(temp=temp), sheet=sheet)
     return need(values, "rp", "rs")
+
+
+def corner_resistances(folder, corner):
+    return winding_resistances(folder, DRAWN, corner["temp"], corner["params"]["tm2_sheet"])
 
 
 @pytest.fixture(scope="module")
@@ -446,12 +423,22 @@ def locked_corners():
 
 
 @pytest.mark.spice
+def test_winding_resistance_rises_hot(tmp_path):
+    parameters = transformer.model_parameters(SEED, STATED)
+    rp_cold, rs_cold = winding_resistances(tmp_path / "cold", SEED, 27, transformer.SHEET_HIGH_OHM)
+    rp_hot, rs_hot = winding_resistances(tmp_path / "hot", SEED, 125, transformer.SHEET_HIGH_OHM)
+    assert rp_cold == pytest.approx(parameters["r_primary"], rel=1e-4)
+    assert rs_cold == pytest.approx(parameters["r_secondary"], rel=1e-4)
+    hot_primary, hot_secondary = transformer.series_resistances(SEED, STATED, 125)
+    assert rp_hot == pytest.approx(hot_primary, rel=1e-4)
+    assert rs_hot == pytest.approx(hot_secondary, rel=1e-4)
+
+
+@pytest.mark.spice
 def test_resistance_follows_corner(tmp_path, locked_corners):
     found = {}
     for name in ("tt", "ss", "ff"):
-        folder = tmp_path / name
-        folder.mkdir()
-        found[name] = corner_resistances(folder, locked_corners[name])
+        found[name] = corner_resistances(tmp_path / name, locked_corners[name])
 
     for winding in (0, 1):
         assert found["ff"][winding] < found["tt"][winding] < found["ss"][winding]
