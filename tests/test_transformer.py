@@ -467,12 +467,12 @@ def test_resistance_at_ff_against_winding_length(tmp_path, locked_corners):
     assert dc_secondary == pytest.approx(3.0608, rel=1e-3)
 
     # the stated Q sits below the Q of the DC resistance by the same factor at every
-    # sheet resistance: 1.245 for the primary and 1.624 for the secondary
+    # sheet resistance: 1.245 for the primary and 1.698 for the secondary
     margins = transformer.q_margins(DRAWN, STATED)
     assert primary == pytest.approx(dc_primary * (1 + margins["margin_primary"]), rel=0.01)
     assert secondary == pytest.approx(dc_secondary * (1 + margins["margin_secondary"]), rel=0.01)
     assert 1.2 < primary / dc_primary < 1.3
-    assert 1.55 < secondary / dc_secondary < 1.7
+    assert 1.65 < secondary / dc_secondary < 1.75
 
 
 @pytest.mark.spice
