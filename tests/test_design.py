@@ -45,20 +45,14 @@ def design(build):
                                                     out / "runs" / f"{corner}_{bench}"))
         figures[corner].update(engine.run_bench(CASES / "e_node.sp", corners[corner], includes,
                                                 out / "runs" / f"{corner}_e"))
-        figures[corner].update(output_node(engine.run_bench(CASES / "rf_out_node.sp", corners[corner], includes,
-                                                            out / "runs" / f"{corner}_rf_out")))
+        figures[corner].update(engine.run_bench(CASES / "rf_out_node.sp", corners[corner], includes,
+                                                out / "runs" / f"{corner}_rf_out", names=OUTPUT_NODE_FIGURES))
     return data, corners, figures
 
 
-def output_node(figures):
-    """The figures of rf_out_node.sp, each one present and finite."""
-    missing = [name for name in OUTPUT_NODE_FIGURES if name not in figures]
-    if missing:
-        raise engine.SimulationError(f"rf_out_node: {', '.join(missing)} not printed")
-    for name in OUTPUT_NODE_FIGURES:
-        if not math.isfinite(figures[name]):
-            raise engine.SimulationError(f"rf_out_node: {name} = {figures[name]} is not finite")
-    return figures
+def printed(figures):
+    """The output node's figures as the deck echoes them."""
+    return "".join(f"{name} = {value}\n" for name, value in figures.items() if name in OUTPUT_NODE_FIGURES)
 
 
 # ---------------------------------------------------------------------------
@@ -164,14 +158,14 @@ def test_output_node_fails_on_a_missing_figure(design, name):
     _, _, figures = design
     partial = {key: value for key, value in figures["tt"].items() if key != name}
     with pytest.raises(engine.SimulationError, match=name):
-        output_node(partial)
+        engine.parse(printed(partial), OUTPUT_NODE_FIGURES)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_output_node_fails_on_a_value_that_is_not_finite(design, value):
     _, _, figures = design
     with pytest.raises(engine.SimulationError, match="rfb_end_ff"):
-        output_node(dict(figures["tt"], rfb_end_ff=value))
+        engine.parse(printed(dict(figures["tt"], rfb_end_ff=value)), OUTPUT_NODE_FIGURES)
 
 
 # ---------------------------------------------------------------------------
