@@ -79,11 +79,7 @@ def currents(tmp_path_factory):
             folder = out / f"{mapping}_{ratio}"
             render.render_cells(point, ROOT, folder)
             includes = [out / "models" / "transformer.spice", folder / "cells" / "lna24.spice"]
-            figures = engine.run(engine.deck(OP, corner, includes), folder / "run")
-            missing = [name for name in FIGURES if name not in figures]
-            if missing:
-                raise engine.SimulationError(f"{folder / 'run'}: no {', '.join(missing)} in the output")
-            found[mapping][ratio] = figures
+            found[mapping][ratio] = engine.run(engine.deck(OP, corner, includes), folder / "run", names=FIGURES)
     return found
 
 
