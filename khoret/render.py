@@ -138,6 +138,7 @@ def render_model(spec, root, out):
 
 
 def render_benches(root, out):
+    from . import measure
     env = environment(root / "benches")
     folder = out / "benches"
     folder.mkdir(parents=True, exist_ok=True)
@@ -146,7 +147,7 @@ def render_benches(root, out):
         raise RenderError(f"no bench templates in {root / 'benches'}")
     for template in templates:
         name = template.name[:-len(".j2")]
-        (folder / name).write_text(env.get_template(template.name).render({}))
+        (folder / name).write_text(env.get_template(template.name).render(measure.settings()))
     return folder
 
 
