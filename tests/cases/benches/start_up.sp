@@ -1,0 +1,25 @@
+lna24 start-up branch while running
+* ---------------------------------------------------------------------------
+* start_up.sp: start-up and reference nodes, enabled
+* ---------------------------------------------------------------------------
+* The start-up device MS3 injects current into the reference for as long as
+* st stays high, so st must fall near vss once the reference runs.
+Vdd      vdd     0       {vdd}
+Rsource  rf_in   0       {rsource}
+Cload    rf_out  0       {cload}
+Xdut     rf_in   rf_out  vdd  vdd  0  lna24
+
+.options itl1=200
+
+.control
+set num_threads=1
+op
+let v_st    = v(xdut.xbias.st)
+let v_ngate = v(xdut.xbias.ngate)
+let v_enb   = v(xdut.xbias.enb)
+echo "v_st = $&v_st"
+echo "v_ngate = $&v_ngate"
+echo "v_enb = $&v_enb"
+.endc
+
+.end
