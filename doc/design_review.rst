@@ -59,7 +59,7 @@ finding that nothing covers yet names the step of the plan that will.
      - the pull-down is off when enabled; 10 fF more on ``vbn``
      - serious
      - entry kept and run; an uncaught fault is a listed miss
-     - not covered yet (step 5, listed as ``unbuilt:fault:enable_pulldown_wide``)
+     - signoff ``faults``: uncaught, with the same turn-on time to six digits at tt, ss and ff, and listed as ``lna24:faults:enable_pulldown_wide``
    * - DR7
      - ``emitter_halved_s11`` may not fail the input match
      - halving ``nx`` moves ``e`` from 75 to about 125 ohm, about -12 dB
@@ -77,7 +77,7 @@ finding that nothing covers yet names the step of the plan that will.
      - a 3 us window reads 1.88 us for a tail that settles at 2.22 us
      - serious
      - final gain from ``.op`` and ``.ac`` in the same deck, window checks in the measure
-     - not covered yet (step 5, the ``ton`` bench)
+     - ``test_measure.py``: ``test_ton_bench_reads_a_first_order_lag``, ``test_ton_bench_fails_a_lag_that_ends_just_past_two_us``, ``test_turn_on_fails_an_end_just_outside``, ``test_turn_on_fails_when_the_block_was_not_off``; a lag just inside 2 us is a listed miss (``test_ton_bench_reads_a_lag_just_inside_two_us``), because the 2 us window judges only turn-on times under about 1 us; the in-loop proxy is not built yet (step 8)
    * - DR10
      - CI does not fit 60 minutes on 2 cores
      - 48 to 76 minutes on 2 cores
@@ -113,7 +113,7 @@ finding that nothing covers yet names the step of the plan that will.
      - a transient that keeps halving its step runs on
      - minor
      - fixed step and maximum step for every transient
-     - not covered yet (step 5, the ``ton`` and ``iip3`` benches with their fixed steps)
+     - the ``ton`` and ``iip3`` decks give ``.tran`` fixed step and maximum step; the engine test with a deck that does not converge is not written yet
 
 2 Further cases on the benches and the optimiser
 ===============================================
@@ -289,8 +289,8 @@ will.
      - The reference leaks when disabled
      - 148 nA at ss
      - minor (stretch row)
-     - not changed yet
-     - not covered yet (step 5, the ``off`` bench)
+     - RREF returns to ``enb`` (section 6); 0.45, 7.5 and 0.36 nA at tt, ss and ff
+     - ``off_current`` stretch row
    * - DR21
      - An in-band output damper costs gain
      - 1 kohm in series with 0.9 pF at ``rf_out``
@@ -412,3 +412,71 @@ from ``signoff sim`` on that point.
      - minor
      - delta is printed with K at every corner (0.81, 0.76 and 0.83 at tt, ss and ff after extraction)
      - ``stability_delta`` row
+
+6 Review of the third change: reference resistor returned to ``enb``
+=====================================================================
+
+Disabled, the block drew 150 nA at ss, 142 nA of it from the cut-off device
+MC1 through the reference NMOS MN2, off but 32 um wide at 125 C, and RREF to
+``vss``. RREF now returns to ``enb``, the output of the enable inverter, so
+disabled the source of MN2 rises to ``vdd`` with its drain and MN2 has no
+voltage left to leak through. Enabled, MIN holds ``enb`` at ``vss`` and its
+on-resistance adds to RREF. A fresh reviewer who had only the requirements
+and the changed plan (MIN 4 um, RREF 39.7 um) worked the cases below with
+ngspice decks of the bias cell and a stand-in core. The block then took the
+fixes of B5 and B7 (MIN 1 um with RREF 38.5 um, MS3 1 um by 2 um, MS2 4 um
+by 0.5 um). The figures in the last two columns come from ``signoff run`` on
+the extracted netlist unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 28 7 20 20
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - MIN's on-resistance adds to RREF
+     - at 4 um, 158, 201 and 141 ohm at tt, ss and ff; the reference moves by under 0.4 % and its spread over corners is unchanged
+     - none
+     - RREF shortened to 38.5 um for MIN at 1 um; supply current 219.5, 233.5 and 208.7 uA at tt, ss and ff (218.8, 234.0 and 207.9 before)
+     - ``supply_current``, ``supply_current_mc`` and ``gain`` rows
+   * - B2
+     - Start-up through the new path
+     - none found: the reference started at seven corners and crossings, after slow ramps of ``en``, and after off-gaps of 5 to 300 ns
+     - none
+     - none needed
+     - ``turn_on`` row at tt, ss and ff (0.163, 0.176 and 0.148 us)
+   * - B3
+     - The planted pull-down fault
+     - MEN at 5 um moves the bias cell's 90 % time from 108.0 to 108.3 ns at tt
+     - none
+     - the predicted miss stands
+     - signoff ``faults``; the full ``ton`` bench gives the same turn-on time to six digits, listed as ``lna24:faults:enable_pulldown_wide``
+   * - B4
+     - ``enb`` is part of the reference's ground
+     - a voltage between MIN's source and the ``vss`` of MN1 and QR moves Q1's current by 1.1 % per mV at tt; 220 uA through 10 ohm of shared Metal1 would move it 2.4 %
+     - minor
+     - MIN sits in the bias cell's NMOS row beside MN1, on the bias cell's own substrate ties
+     - not covered: the extraction carries no wiring resistance (``khoret:tests:test_extract.py::test_wiring_carries_resistance``)
+   * - B5
+     - Leak left at the fast and hot crossing
+     - 93.6 nA at ff and 125 C in the bias cell, 44 nA of it through MS3 and 37 nA through MIN at 4 um
+     - minor (stretch row)
+     - MIN at 1 um, MS3 at 1 um by 2 um; 0.45, 7.5 and 0.36 nA at tt, ss and ff
+     - ``off_current`` stretch row; the hot crossings are not run yet (``unbuilt:study:crossings``)
+   * - B6
+     - The inverter's threshold fell with MIN at 4 um
+     - with ``en`` at 0.3 V the block drew 1.37 uA at ss
+     - minor
+     - MIN at 1 um; the ``off`` bench also prints the current with ``en`` at a tenth of ``vdd`` (1.09, 10.2 and 0.58 nA at tt, ss and ff)
+     - ``off`` bench figure ``ioff_en_low_na``; the limit on the low level of ``en`` waits for the datasheet (``unbuilt:view:datasheet``)
+   * - B7
+     - The start-up branch stays on when cold, before this change too
+     - at ss and -40 C, ``st`` sat at 0.81 V and MS3 added 8 % to the reference, 20 % to Q1's current
+     - minor
+     - MS2 at 4 um by 0.5 um; ``st`` is at most 21 mV at tt, ss, ff and at -40 C for tt and ss on the schematic. MS1 was kept at 10 um, because 20 um slowed turn-on at ss from 0.176 to 0.242 us
+     - ``test_bias.py::test_start_up_branch_is_off_when_running``, and ``test_start_up_branch_of_the_earlier_sizes_stays_on_when_cold`` for the earlier MS2

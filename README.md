@@ -14,7 +14,9 @@ the base of Q1 through a capacitive divider, Cb from the secondary and Cbg to
 `vss`, which keeps the base impedance low and capacitive up to 10 GHz. A
 resistor Rdq across the secondary lowers its Q. The block has its own
 constant-gm bias with a replica npn13G2 and an enable input that turns the
-reference, mirrors and signal path off.
+reference, mirrors and signal path off. The reference resistor returns to the
+inverted enable, so the disabled reference NMOS sees no drain-source voltage
+and does not leak.
 
 The ports are listed below, in the order of the `.subckt` line.
 
@@ -44,25 +46,29 @@ TopMetal2 sheet resistance (11, 14.5 and 7.5 mohm/sq at tt, ss and ff).
 
 | Figure            | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit     |
 |-------------------|--------------|--------------|--------------|--------------|--------------|--------------|-----------|
-| supply current    | 218.8 uA     | 218.8 uA     | 234.0 uA     | 234.0 uA     | 207.9 uA     | 207.9 uA     | <= 300 uA |
-| gain at 2.44 GHz  | 16.58 dB     | 15.76 dB     | 14.84 dB     | 14.00 dB     | 17.62 dB     | 16.83 dB     | >= 12 dB  |
-| noise figure      | 3.34 dB      | 3.35 dB      | 4.96 dB      | 4.99 dB      | 2.31 dB      | 2.32 dB      | <= 5.5 dB |
-| worst S11 in band | -20.4 dB     | -16.7 dB     | -25.6 dB     | -19.1 dB     | -14.9 dB     | -13.3 dB     | <= -10 dB |
-| least K           | 1.89         | 1.64         | 2.40         | 2.01         | 1.27         | 1.37         | >= 1      |
+| supply current    | 219.5 uA     | 219.5 uA     | 233.5 uA     | 233.5 uA     | 208.7 uA     | 208.7 uA     | <= 300 uA |
+| gain at 2.44 GHz  | 16.60 dB     | 15.77 dB     | 14.83 dB     | 13.99 dB     | 17.63 dB     | 16.85 dB     | >= 12 dB  |
+| noise figure      | 3.33 dB      | 3.35 dB      | 4.96 dB      | 5.00 dB      | 2.31 dB      | 2.32 dB      | <= 5.5 dB |
+| worst S11 in band | -20.4 dB     | -16.7 dB     | -25.6 dB     | -19.1 dB     | -14.8 dB     | -13.3 dB     | <= -10 dB |
+| turn-on           | 0.141 us     | 0.163 us     | 0.144 us     | 0.176 us     | 0.131 us     | 0.148 us     | <= 2 us   |
+| least K           | 1.89         | 1.64         | 2.41         | 2.01         | 1.27         | 1.37         | >= 1      |
 | greatest delta    | 0.81         | 0.81         | 0.76         | 0.76         | 0.84         | 0.83         | <= 1      |
-| rf_out bias       | 0.438 V      | 0.438 V      | 0.386 V      | 0.386 V      | 0.501 V      | 0.501 V      |           |
+| IIP3 (stretch)    | -11.17 dBm   | -11.32 dBm   | -7.48 dBm    | -7.71 dBm    | -13.00 dBm   | -13.18 dBm   | >= -15 dBm |
+| off current (stretch) | 0.45 nA  | 0.45 nA      | 7.48 nA      | 7.48 nA      | 0.36 nA      | 0.36 nA      | <= 50 nA  |
+| rf_out bias       | 0.437 V      | 0.437 V      | 0.387 V      | 0.387 V      | 0.500 V      | 0.500 V      |           |
 
 The extraction carries capacitance only, because Magic's resistance
 extraction crashes on this block, so the supply current and bias do not
-change. Over 40 mismatch samples (`SIM='--samples 40'`) the extracted netlist
-gives a least gain of 14.86, 13.20 and 16.15 dB at tt, ss and ff, with a
-sigma of 0.48, 0.44 and 0.42 dB, and a greatest supply current of 273.6,
-281.4 and 283.6 uA. The design's own targets after extraction (nominal gain
-at least 12 dB plus three sigma, NF at most 5.0 dB, S11 at most -12 dB, K at
-least 1.2) are held by `tests/test_targets.py`, with 0.01 dB of noise figure
-to spare at ss. With the transformer's stated k moved from 0.7 to 0.6 and to
+change. Over 40 mismatch samples (`signoff run`, whose per-sample figures
+are in `build/signoff/lna24/spec/values.csv`) the extracted netlist gives a
+least gain of 14.79, 13.10 and 16.00 dB at tt, ss and ff, with a sigma of
+0.50, 0.46 and 0.43 dB, and a greatest supply current of 277.2, 283.5 and
+270.2 uA. The design's own targets after extraction (nominal gain at least
+12 dB plus three sigma, NF at most 5.0 dB, S11 at most -12 dB, K at least
+1.2) are held by `tests/test_targets.py`, with 0.003 dB of noise figure to
+spare at ss. With the transformer's stated k moved from 0.7 to 0.6 and to
 0.8, every binding row still holds at ff and ss on the extracted netlist:
-least K 1.08 at ff with k 0.6, worst S11 -11.9 dB at ff with k 0.8, and NF
+least K 1.08 at ff with k 0.6, worst S11 -11.8 dB at ff with k 0.8, and NF
 5.17 dB at ss with k 0.6 (`test_targets.py::test_limits_hold_at_stated_k`).
 
 The wiring of each RF net, as `tests/test_extract.py::test_wiring_budget`
@@ -80,8 +86,43 @@ counted apart from the wiring, and coupling between two RF nets is at most
 | `g`      | 5.45 fF             | 0                 | 10 fF    |
 | `sp`     | 7.88 fF             | 0                 | 20 fF    |
 
-Turn-on has no bench yet, so its row stays open in `signoff/pending`. The
-layout measures 192,757 um2 in its bounding box (`signoff run`).
+Turn-on is the time from the enable edge after which the gain, read from a
+2 mV tone in blocks of four periods, stays within 1 dB of the gain of an
+`.ac` analysis in the same deck (`benches/ton.sp.j2`, measured by
+`python3 -m khoret.measure ton`). The deck steps at a fixed 35 ps, and the
+tone sits at 2.384 GHz, where the trapezoidal rule at that step makes the
+circuit answer as it does at 2.44 GHz, so the settled envelope agrees with
+the `.ac` gain within 0.004 dB. The window ends 2 us after the edge, and
+the measure fails a run whose envelope at the end is more than 0.1 dB from
+the final gain, so a block whose turn-on exceeds about 1 us fails the row
+rather than passes it. IIP3 comes from tones at 2.43 and 2.45 GHz at -50 and
+-45 dBm each (`benches/iip3.sp.j2`, `python3 -m khoret.measure iip3`), fitted
+at whole-period bins of a 100 ns window after 100 ns of settling, and is the
+lower of the two sides. The slopes between the two powers are checked
+against 1 and 3, within 0.01 and 0.1. On the extracted netlist they are
+1.001 to 1.002 for the tones and 2.95 to 2.99 for the products at every
+corner. The off current is drawn from `vdd` with `en` at `vss`. With `en`
+at a tenth of `vdd` it rises to 1.09, 10.2 and 0.58 nA at tt, ss and ff.
+
+The figure of merit of eq. 4-22 of the thesis, IIP3 (mW) times the voltage
+gain over (F - 1) times the DC power (mW), is given below for the same
+extracted run. It comes from `python3 -m khoret.merit
+build/signoff/lna24/spec/values.csv signoff/lna24.limits.toml` after
+`signoff run`. The thesis's current-reuse LNA reaches 10.4 at 30 uW. lna24
+draws about nine times that power, which accounts for most of the
+difference.
+
+| Corner | Gain     | NF      | IIP3       | Power    | FOM  |
+|--------|----------|---------|------------|----------|------|
+| tt     | 15.77 dB | 3.35 dB | -11.32 dBm | 263.4 uW | 1.48 |
+| ss     | 13.99 dB | 5.00 dB | -7.71 dBm  | 280.2 uW | 1.40 |
+| ff     | 16.85 dB | 2.32 dB | -13.18 dBm | 250.4 uW | 1.90 |
+
+The planted fault that widens the enable pull-down tenfold is not caught,
+as the plan predicts. The pull-down is off while the block is enabled, and
+the turn-on time stays the same to six digits at every corner, so the fault
+is listed as a miss in `signoff/pending`. The layout measures 193,159 um2 in
+its bounding box (`signoff run`).
 
 ## 2 Set-up and use
 
