@@ -34,14 +34,16 @@ class MeasureError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
-def read_columns(path, count):
-    """Rows of a wrdata file, each with count finite numbers."""
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error.strerror}") from None
 
+
+def read_columns(path, count):
+    """Rows of a wrdata file, each with count finite numbers."""
+    text = read_text(path)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -63,14 +65,8 @@ def read_columns(path, count):
 
 def read_figure(path, name):
     """The one value that a run printed as 'name = number'."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error.strerror}") from None
-
     values = []
-    for line in text.splitlines():
+    for line in read_text(path).splitlines():
         match = FIGURE.match(line)
         if match and match.group(1) == name:
             values.append(match.group(2))
