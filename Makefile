@@ -13,7 +13,7 @@ SOURCES  := $(SPEC) $(wildcard khoret/*.py cells/*.j2 models/*.j2 benches/*.j2)
 NETLISTS := build/cells/lna24.spice build/cells/lna24.json build/models/transformer.spice \
             $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 GDS      := build/gds/lna24.gds
-COPIES   := build/gds/lna24_wiring.gds build/gds/lna24_windings.gds
+COPIES   := build/gds/lna24_nets.json build/gds/lna24_windings.gds
 EXTRACTED := build/extracted/lna24.spice
 
 BENCH    ?=
@@ -58,17 +58,30 @@ $(GDS): layout/lna24.py build/.rendered | kit
 # The layout script writes the two extraction copies beside the block.
 $(COPIES): $(GDS) ;
 
-# Magic extracts both copies and khoret.extract joins them. A run that does
-# not reach its last line leaves no netlist behind.
+# The wiring copy comes from the drawing and the net file beside it. Magic
+# extracts both copies in each of the kit's three wiring styles, and
+# khoret.extract joins them. A run that does not reach its last line leaves
+# no netlist behind.
+STYLES   := typ hrhc lrlc
+MAGICRC   = $$PDK_ROOT/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
 extract: $(EXTRACTED)
 
-$(EXTRACTED): $(COPIES) layout/extract.tcl khoret/extract.py build/cells/lna24.spice | $(VENV)/.installed kit
+build/gds/lna24_wiring.gds: $(GDS) layout/copies.py | kit
+	KLAYOUT_PATH="$$PDK_ROOT/$(PDK)/libs.tech/klayout" klayout -zz -rd gds=$(GDS) -rd nets=build/gds/lna24_nets.json \
+	    -rd out=$@ -r layout/copies.py
+
+$(EXTRACTED): build/gds/lna24_wiring.gds build/gds/lna24_windings.gds layout/extract.tcl khoret/extract.py \
+              build/cells/lna24.spice | $(VENV)/.installed kit
 	mkdir -p build/extracted/magic
-	rm -f $@ build/extracted/magic/*.spice
-	magic -dnull -noconsole -rcfile "$$PDK_ROOT/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc" layout/extract.tcl \
-	    < /dev/null > build/extracted/magic/extract.log 2>&1 || true
-	@grep -q '^EXTRACTION DONE$$' build/extracted/magic/extract.log || \
-	    { grep -v '^Reading' build/extracted/magic/extract.log | tail -20 >&2; rm -f build/extracted/magic/*.spice; exit 1; }
+	rm -f $@
+	@for style in $(STYLES); do \
+	    STYLE=$$style magic -dnull -noconsole -rcfile "$(MAGICRC)" layout/extract.tcl \
+	        < /dev/null > build/extracted/magic/extract_$$style.log 2>&1 || true; \
+	    grep -q '^EXTRACTION DONE$$' build/extracted/magic/extract_$$style.log || \
+	        { grep -v '^Reading' build/extracted/magic/extract_$$style.log | tail -20 >&2; \
+	          rm -rf build/extracted/magic/$$style; exit 1; }; \
+	done
 	$(VENV)/bin/python -m khoret.extract
 
 # ---------------------------------------------------------------------------

@@ -1,22 +1,21 @@
 # ---------------------------------------------------------------------------
-# extract.tcl: Magic extraction of the two lna24 copies
+# extract.tcl: Magic R and C extraction of the two lna24 copies
 # ---------------------------------------------------------------------------
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl
-# Both netlists are whole only when the last line printed is EXTRACTION DONE.
-#
-# Capacitance only. Magic's resistance extraction (extresist) stops with a
-# segmentation fault on the wiring copy, at the unconnected emitter node that
-# it makes of every npn13G2, so the wires get no resistance.
-#
-# Magic's npn13G2 cards can't be simulated as they stand: it finds one
-# emitter, leaves it unconnected and exchanges le and we. khoret.extract puts
-# the schematic's card in place of each, on the collector, base and substrate
-# nets that Magic found and the schematic's emitter net.
+# Run from the project root, once for each of the kit's wiring styles:
+#   STYLE=hrhc magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl
+# with STYLE one of typ, hrhc and lrlc. The netlists in
+# build/extracted/magic/STYLE are whole only when the last line printed is
+# EXTRACTION DONE.
+# The wiring copy has no npn13G2 device layers, because
+# extresist stops with a segmentation fault on the unconnected emitter node
+# that Magic makes of every npn13G2. Its HBT and transformer terminals are
+# ports of stub cells, which Magic keeps as black boxes, so extresist puts a
+# node at each of them.
 
 set gds_folder "build/gds"
 set out_folder "build/extracted/magic"
-set copies     {lna24_wiring lna24_windings}
+set styles     {typ ngspice() hrhc ngspice(hrhc) lrlc ngspice(lrlc)}
+set name       [expr {[info exists env(STYLE)] ? $env(STYLE) : ""}]
 
 crashbackups stop
 drc off
@@ -24,33 +23,82 @@ file mkdir $out_folder
 set out_folder [file normalize $out_folder]
 
 # ---------------------------------------------------------------------------
-# One copy
+# Wiring copy: R and C
 # ---------------------------------------------------------------------------
-proc extract_copy {gds_folder out_folder cell} {
+proc extract_wiring {gds_folder folder style} {
+    set cell   lna24_wiring
     set source [file normalize [file join $gds_folder $cell.gds]]
     if {![file readable $source]} {
         error "no copy to extract: $source"
     }
-    file delete -force [file join $out_folder $cell.spice]
-
-    # kit PCells keep their layers only when read as read-only cells
     gds readonly true
     gds read $source
     if {[cellname list exists $cell] eq 0} {
         error "$source has no cell $cell"
     }
-
-    # Magic finds a device only where its layers share one cell, so the
-    # copy is flattened into a cell of its own first.
+    foreach stub [cellname list allcells] {
+        if {[string match stub_* $stub]} {
+            load $stub
+            property LEFview TRUE
+        }
+    }
     load $cell
-    select top cell
-    expand
-    flatten ${cell}_flat
-    load ${cell}_flat
     select top cell
 
     set here [pwd]
-    cd $out_folder
+    cd $folder
+    extract style $style
+    extract do local
+    extract do aliases
+    extract no resistance
+    extract all
+
+    # extresist reads the .sim and .nodes files, and without them it
+    # leaves out the nets whose nodes it can't place
+    ext2sim labels on
+    ext2sim
+    extresist simplify off
+    extresist all
+
+    ext2spice lvs
+    ext2spice hierarchy on
+    ext2spice blackbox on
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -o $cell.spice
+
+    # extresist adds each node's own share of capacitance on top of the
+    # net's whole capacitance, so the capacitance is taken from a second
+    # netlist without it
+    ext2spice extresist off
+    ext2spice -o ${cell}_c.spice
+    cd $here
+
+    foreach name [list $cell.spice ${cell}_c.spice $cell.res.ext $cell.ext] {
+        if {![file exists [file join $folder $name]]} {
+            error "Magic wrote no $name in $folder"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Windings copy: C only
+# ---------------------------------------------------------------------------
+proc extract_windings {gds_folder folder style} {
+    set cell   lna24_windings
+    set source [file normalize [file join $gds_folder $cell.gds]]
+    if {![file readable $source]} {
+        error "no copy to extract: $source"
+    }
+    gds readonly true
+    gds read $source
+    load $cell
+    select top cell
+
+    set here [pwd]
+    cd $folder
+    extract style $style
     extract do local
     extract do aliases
     extract no resistance
@@ -59,22 +107,29 @@ proc extract_copy {gds_folder out_folder cell} {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
+    ext2spice extresist off
     ext2spice -o $cell.spice
     cd $here
 
-    if {![file exists [file join $out_folder $cell.spice]]} {
-        error "Magic wrote no netlist of $cell"
+    if {![file exists [file join $folder $cell.spice]]} {
+        error "Magic wrote no netlist of $cell in $folder"
     }
-    puts "extracted $cell into [file join $out_folder $cell.spice]"
 }
 
 # ---------------------------------------------------------------------------
-# Both copies
+# One style
 # ---------------------------------------------------------------------------
 if {[catch {
-    foreach cell $copies {
-        extract_copy $gds_folder $out_folder $cell
+    if {![dict exists $styles $name]} {
+        error "STYLE must be one of [dict keys $styles], not '$name'"
     }
+    set style  [dict get $styles $name]
+    set folder [file join $out_folder $name]
+    file delete -force $folder
+    file mkdir $folder
+    extract_wiring $gds_folder $folder $style
+    extract_windings $gds_folder $folder $style
+    puts "extracted both copies in the style $style into $folder"
 } problem]} {
     puts "EXTRACTION FAILED: $problem"
 } else {

@@ -1198,38 +1198,24 @@ def build(table):
         point, metal = board.landings[net]
         via_stack(board.top, "Metal3", metal, point, WIRE["TopMetal1"], WIRE["TopMetal1"])
         labels.append((net, frame * point))
-    return layout, labels
+    rf = [(net, metal, shape.transformed(frame)) for net, metal, shape in board.rf if net in roles.rf_nets]
+    return layout, labels, rf
 
 
 # ---------------------------------------------------------------------------
-# Extraction copies
+# Extraction inputs
 # ---------------------------------------------------------------------------
 # Magic merges e, s and vss through the spiral, so the extraction reads two
-# copies: the block without its windings, with every net labelled, and the
-# windings alone, cut at the common terminal.
-WIRING_CELL = "lna24_wiring"
-CUT_GAP     = 2.0
+# copies. layout/copies.py makes the wiring copy from the GDS and the net
+# file written here, and the windings copy is written here.
+NETS_FILE = "lna24_nets.json"
+CUT_GAP   = 2.0
 
 
 def schematic_net(net, instances):
     """Net name of the flattened schematic: CORE_e becomes xcore_e."""
     head, _, tail = net.partition("_")
     return f"x{head.lower()}_{tail}" if tail and head in instances else net
-
-
-def wiring_copy(layout, labels):
-    """The block without its windings, each tap labelled with its net on Metal3."""
-    copy = layout.dup()
-    top = copy.cell("lna24")
-    windings = copy.cell(WINDINGS_CELL)
-    for instance in list(top.each_inst()):
-        if instance.cell_index == windings.cell_index():
-            instance.delete()
-    copy.delete_cell(windings.cell_index())
-    top.name = WIRING_CELL
-    for net, point in labels:
-        text(top, label_layer(copy, "Metal3"), net, point.x, point.y)
-    return copy
 
 
 def windings_copy(layout, geometry):
@@ -1256,15 +1242,29 @@ def windings_copy(layout, geometry):
     return copy
 
 
+def net_record(labels, rf, instances):
+    """Label places in order of preference, RF device pins first, and the drawn RF wiring, by schematic net."""
+    places, seen = [], set()
+    for net, point in labels:
+        key = (schematic_net(net, instances), round(point.x, 3), round(point.y, 3))
+        if key not in seen:
+            seen.add(key)
+            places.append(list(key))
+    wiring = [[schematic_net(net, instances), metal, round(shape.left, 3), round(shape.bottom, 3),
+               round(shape.right, 3), round(shape.top, 3)] for net, metal, shape in rf]
+    return {"labels": places, "label_layer": list(LAYERS["Metal3"]), "rf": wiring,
+            "layers": {name: list(LAYERS[name]) for name in METALS}}
+
+
 def write_layout(table_path, out_path):
     table = read_table(table_path)
-    layout, labels = build(table)
+    layout, labels, rf = build(table)
     folder = os.path.dirname(os.path.abspath(out_path))
     os.makedirs(folder, exist_ok=True)
     layout.write(out_path)
     instances = {instance["name"] for instance in table["cells"]["lna24"]["instances"]}
-    labels = sorted({(schematic_net(net, instances), point.x, point.y) for net, point in labels})
-    wiring_copy(layout, [(net, db.DPoint(x, y)) for net, x, y in labels]).write(os.path.join(folder, f"{WIRING_CELL}.gds"))
+    with open(os.path.join(folder, NETS_FILE), "w") as handle:
+        json.dump(net_record(labels, rf, instances), handle, indent=1)
     windings_copy(layout, dict(table["transformer"])).write(os.path.join(folder, f"{WINDINGS_CELL}.gds"))
 
 
