@@ -183,6 +183,7 @@ def wiring_copy(source, record):
     for instance in list(top.each_inst()):
         if instance.cell_index == windings.cell_index():
             instance.delete()
+    layout.delete_cell(windings.cell_index())
 
     port_labels = ports(top)
     port_nets = {name for name, _, _ in port_labels}

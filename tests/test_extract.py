@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_extract.py: the joined extraction of lna24 and its wiring budget
+# test_extract.py: the joined R and C extraction of lna24
 # ---------------------------------------------------------------------------
 import json
 import math
@@ -16,16 +16,16 @@ from khoret import extract
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "extract"
 
-BUILT_WIRING   = ROOT / extract.WIRING
-BUILT_WINDINGS = ROOT / extract.WINDINGS
-BUILT          = ROOT / extract.OUT
+BUILT        = ROOT / extract.OUT
+BUILT_MAGIC  = ROOT / extract.MAGIC
+BUILT_RECORD = ROOT / extract.RECORD
 
 UNITS = {"p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
-def joined(tmp_path, wiring="wiring.spice", windings="windings.spice"):
+def joined(tmp_path, magic=CASES / "magic", record=CASES / "record.json"):
     out = tmp_path / "lna24.spice"
-    extract.write_extracted(CASES / wiring, CASES / windings, CASES / "schematic.spice", out)
+    extract.write_extracted(magic, record, CASES / "schematic.spice", out)
     return out
 
 
@@ -33,8 +33,23 @@ def cards(path):
     return [line.split() for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
 
 
+def case_copy(tmp_path):
+    """A copy of the Magic cases that a test may change."""
+    folder = tmp_path / "magic"
+    shutil.copytree(CASES / "magic", folder)
+    return folder
+
+
+def change(folder, name, old, new):
+    for style in extract.STYLES:
+        path = folder / style / name
+        text = path.read_text()
+        assert old in text, f"{path} has no {old!r}"
+        path.write_text(text.replace(old, new))
+
+
 # ---------------------------------------------------------------------------
-# Numbers and lines
+# Numbers
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("word, value", [("0.19834p", 0.19834e-12), ("7.86585f", 7.86585e-15), ("0", 0.0),
                                          ("1e15", 1e15), ("2u", 2e-6), ("3meg", 3e6)])
@@ -48,76 +63,148 @@ def test_number_garbled(word):
         extract.number(word)
 
 
+@pytest.mark.parametrize("node, name", [("xcore_e.n3", "xcore_e__n3"), ("a_n8290_n52960#", "a_n8290_n52960"),
+                                        ("vss", "vss")])
+def test_node_name(node, name):
+    assert extract.node_name(node) == name
+
+
 # ---------------------------------------------------------------------------
 # Joining the copies
 # ---------------------------------------------------------------------------
-def test_join_devices_and_transformer(tmp_path):
+def test_join_cards_at_the_drawn_terminals(tmp_path):
     lines = cards(joined(tmp_path))
     assert lines[0] == [".subckt", "lna24", "rf_in", "rf_out", "en", "vdd", "vss"]
     transformers = [line for line in lines if "inductor3" in line]
-    assert transformers == [["xcore_xt1", "xcore_e", "vss", "xcore_s", "vss", "inductor3",
-                             "w=8u", "s=2.5u", "d=313u", "nr_r=2", "extracted=1"]]
-    # Magic's npn13G2 cards give way to the schematic's, with the emitter net
-    bipolars = sorted(line for line in lines if "npn13G2" in line or "npn13g2" in line)
-    assert bipolars == [["xbias_xqr", "vbn", "vbn", "vss", "vss", "npn13G2", "nx=1"],
-                        ["xcore_xq1", "rf_out", "xcore_b", "xcore_e", "vss", "npn13G2", "nx=6"]]
-    assert not any("a_n100_n200" in " ".join(line) for line in lines)
-    assert ["X0", "rf_in", "xcore_e", "cap_cmim", "l=34u", "w=34u"] in lines
+    assert transformers == [["xcore_xt1", "xcore_e__inductor3_LA", "vss", "xcore_s__inductor3_LB", "vss",
+                             "inductor3", "w=8u", "s=2.5u", "d=313u", "nr_r=2", "extracted=1"]]
+    bipolars = sorted(line for line in lines if "npn13G2" in line)
+    assert bipolars == [["xbias_xqr", "vbn", "vbn", "vss", "vss", "npn13G2", "Nx=1"],
+                        ["xcore_xq1", "rf_out__npn13G2_1_c", "xcore_b__npn13G2_1_b", "xcore_e__npn13G2_1_e", "vss",
+                         "npn13G2", "Nx=6"]]
+    assert ["X0", "rf_in__t0", "xcore_e__t0", "cap_cmim", "l=34u", "w=34u"] in lines
+
+
+def test_join_takes_the_drawn_emitter_count(tmp_path):
+    record = json.loads((CASES / "record.json").read_text())
+    record["stubs"][0]["nx"] = 4
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    netlist = extract.read_extracted(joined(tmp_path, record=path))
+    q1 = next(device for device in netlist.devices if device.name == "xcore_xq1")
+    assert q1.parameters["nx"] == "4"
+
+
+@pytest.mark.parametrize("style, factor", [("typ", 1.0), ("hrhc", 2.0), ("lrlc", 0.5)])
+def test_each_style_takes_its_own_wiring(tmp_path, style, factor):
+    netlist = extract.read_extracted(joined(tmp_path), style)
+    resistors = {(a, b): ohm for _, a, b, ohm in netlist.resistors}
+    assert resistors[("xcore_e__n0", "xcore_e__t0")] == pytest.approx(0.3 * factor)
+    winding = {name: farads for name, _, _, farads in netlist.capacitors}
+    assert winding["couter"] == pytest.approx(0.2e-12 * factor ** 0.1 / 2, rel=1e-5)
 
 
 def test_join_windings_placed_as_model(tmp_path):
-    lines = {line[0]: line[1:] for line in cards(joined(tmp_path)) if line[0][0] in "cC"}
-    # LA = xcore_e, LC = vss, LB = xcore_s, B = vss; the halves at LC join vss to itself
-    assert lines["cprimaryla"] == ["xcore_e", "vss", "6.5e-14"]
-    assert lines["csecondarylb"] == ["xcore_s", "vss", "9e-14"]
-    assert lines["couter"] == ["xcore_e", "vss", "1e-13"]
-    assert lines["cinner"] == ["vss", "xcore_s", "1e-13"]
+    lines = {line[0]: line[1:4] for line in cards(joined(tmp_path)) if line[0][0] in "cC"}
+    # LA, LC, LB and B on their stub nodes; the halves at LC join vss to itself
+    assert lines["cprimaryla"] == ["xcore_e__inductor3_LA", "vss", "6.5e-14"]
+    assert lines["csecondarylb"] == ["xcore_s__inductor3_LB", "vss", "9e-14"]
+    assert lines["couter"] == ["xcore_e__inductor3_LA", "vss", "1e-13"]
+    assert lines["cinner"] == ["vss", "xcore_s__inductor3_LB", "1e-13"]
     assert "cprimarylc" not in lines and "csecondarylc" not in lines
 
 
-def test_join_floating_metal_gets_dc_path(tmp_path):
+def test_floating_metal_and_bodies_get_dc_paths(tmp_path):
     lines = cards(joined(tmp_path))
     assert ["Rfloat0", "a_n500_n600", "vss", "1e15"] in lines
-    assert not any(line[0].startswith("Rfloat") and line[1] != "a_n500_n600" for line in lines)
+    assert ["Rfloat1", "a_n700_n800", "vss", "1e15"] in lines
 
 
-def test_join_drops_zero_capacitance(tmp_path):
-    lines = cards(joined(tmp_path))
-    assert not any(line[0].startswith("Cw") and {"en", "vdd"} == set(line[1:3]) for line in lines)
+def test_banner_names_an_orphaned_island(tmp_path):
+    text = joined(tmp_path).read_text()
+    assert "*   a_n700_n800 on Metal5 at (40.00, 60.00) um" in text
+    assert "a_n500_n600 on" not in text
 
 
-def test_case_sum_of_copies(tmp_path):
-    netlist = extract.read_extracted(joined(tmp_path))
-    expected = copy_shares(CASES / "wiring.spice", CASES / "windings.spice")
-    assert_sum_of_copies(netlist, expected)
+def test_island_on_rf_wiring_fails(tmp_path):
+    record = json.loads((CASES / "record.json").read_text())
+    record["rf"].append(["xcore_b", "Metal5", 39.0, 59.0, 41.0, 61.0])
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(extract.ExtractionError, match="a_n700_n800 .* RF net xcore_b, so that route is cut"):
+        joined(tmp_path, record=path)
 
 
-# ---------------------------------------------------------------------------
-# Inputs that must fail
-# ---------------------------------------------------------------------------
-def test_garbled_magic_line(tmp_path):
-    with pytest.raises(extract.ExtractionError, match=r"wiring_garbled.spice:16: unexpected line"):
-        joined(tmp_path, wiring="wiring_garbled.spice")
+def test_island_beside_rf_wiring_on_another_metal_passes(tmp_path):
+    record = json.loads((CASES / "record.json").read_text())
+    record["rf"].append(["xcore_b", "TopMetal1", 39.0, 59.0, 41.0, 61.0])
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    assert joined(tmp_path, record=path).is_file()
 
 
-@pytest.mark.parametrize("copy", ["wiring", "windings"])
-def test_missing_copy_file(tmp_path, copy):
-    names = {"wiring": "wiring.spice", "windings": "windings.spice", copy: "absent.spice"}
-    with pytest.raises(extract.ExtractionError, match="no such netlist"):
-        joined(tmp_path, **names)
+def test_unlabelled_net_on_a_device_is_a_cut_route(tmp_path):
+    folder = case_copy(tmp_path)
+    change(folder, "lna24_wiring.spice", "X1 xcore_s.t0 xcore_b.t0", "X1 xcore_s.t0 a_n10_n20#")
+    change(folder, "lna24_wiring_c.spice", "X1 xcore_s xcore_b", "X1 xcore_s a_n10_n20#")
+    with pytest.raises(extract.ExtractionError, match="a_n10_n20 reaches X1"):
+        joined(tmp_path, magic=folder)
+
+
+def test_emitter_drawn_on_another_net_fails(tmp_path):
+    folder = case_copy(tmp_path)
+    change(folder, "lna24_wiring.spice", "Xstub_npn13G2_1_0 rf_out xcore_b xcore_e",
+           "Xstub_npn13G2_1_0 rf_out xcore_b vss")
+    with pytest.raises(extract.ExtractionError, match="emitter of xcore_xq1 is drawn on vss"):
+        joined(tmp_path, magic=folder)
+
+
+def test_transformer_pin_on_another_net_fails(tmp_path):
+    folder = case_copy(tmp_path)
+    change(folder, "lna24_wiring.spice", "Xstub_inductor3_0 xcore_e xcore_s vss",
+           "Xstub_inductor3_0 xcore_e xcore_b vss")
+    with pytest.raises(extract.ExtractionError, match="pin LB is drawn on xcore_b"):
+        joined(tmp_path, magic=folder)
+
+
+def test_styles_with_other_devices_fail(tmp_path):
+    folder = case_copy(tmp_path)
+    path = folder / "lrlc" / "lna24_wiring.spice"
+    path.write_text(path.read_text().replace("l=34u w=34u", "l=30u w=34u"))
+    with pytest.raises(extract.ExtractionError, match="lrlc extraction holds other devices"):
+        joined(tmp_path, magic=folder)
+
+
+@pytest.mark.parametrize("name", ["lna24_wiring.spice", "lna24_wiring_c.spice", "lna24_wiring.res.ext",
+                                  "lna24_wiring.ext", "lna24_windings.spice"])
+def test_missing_file_of_a_style_fails(tmp_path, name):
+    folder = case_copy(tmp_path)
+    (folder / "hrhc" / name).unlink()
+    with pytest.raises(extract.ExtractionError, match="no such"):
+        joined(tmp_path, magic=folder)
     assert not (tmp_path / "lna24.spice").exists()
 
 
-def test_missing_copy_fails_command(tmp_path, capsys):
-    code = extract.main(["--wiring", str(tmp_path / "absent.spice"), "--windings", str(CASES / "windings.spice"),
+def test_missing_record_fails_command(tmp_path, capsys):
+    code = extract.main(["--magic", str(CASES / "magic"), "--record", str(tmp_path / "absent.json"),
                          "--schematic", str(CASES / "schematic.spice"), "--out", str(tmp_path / "lna24.spice")])
     assert code == 1
-    assert "no such netlist" in capsys.readouterr().err
+    assert "no such record" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", ['resist "xcore_e" "xcore_e.n0"', 'resist "xcore_e" "nowhere" 0.2',
+                                  'rnode "xcore_e" 0 1.5', 'resist "xcore_e" "xcore_e.n0" -0.2'])
+def test_garbled_resistance_file_fails(tmp_path, line):
+    folder = case_copy(tmp_path)
+    path = folder / "typ" / "lna24_wiring.res.ext"
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(extract.ExtractionError):
+        joined(tmp_path, magic=folder)
 
 
 def test_extracted_without_inductor3(tmp_path):
     path = joined(tmp_path)
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if "inductor3" not in line))
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "inductor3 " not in line))
     with pytest.raises(extract.ExtractionError, match="needs one inductor3 instance, has 0"):
         extract.read_extracted(path)
 
@@ -129,39 +216,32 @@ def test_extracted_inductor3_without_extracted_flag(tmp_path):
         extract.read_extracted(path)
 
 
-def test_extracted_with_port_missing(tmp_path):
+def test_extracted_with_a_garbled_scale(tmp_path):
     path = joined(tmp_path)
-    path.write_text(path.read_text().replace(".subckt lna24 rf_in rf_out en vdd vss", ".subckt lna24 rf_in rf_out vdd vss"))
-    with pytest.raises(extract.ExtractionError, match="ports rf_in rf_out vdd vss"):
+    path.write_text(path.read_text().replace("+wlrlc*0.5}", "+wnokit*0.5}", 1))
+    with pytest.raises(extract.ExtractionError, match="scale term"):
         extract.read_extracted(path)
 
 
 def test_wiring_copy_with_port_missing(tmp_path):
-    wiring = tmp_path / "wiring.spice"
-    wiring.write_text((CASES / "wiring.spice").read_text().replace("rf_in rf_out en vdd vss", "rf_in rf_out vdd vss"))
+    folder = case_copy(tmp_path)
+    change(folder, "lna24_wiring.spice", "lna24_wiring rf_in rf_out en vdd vss", "lna24_wiring rf_in rf_out vdd vss")
     with pytest.raises(extract.ExtractionError, match="wiring copy's ports"):
-        extract.write_extracted(wiring, CASES / "windings.spice", CASES / "schematic.spice", tmp_path / "out.spice")
-
-
-def test_wiring_copy_without_winding_net(tmp_path):
-    wiring = tmp_path / "wiring.spice"
-    wiring.write_text((CASES / "wiring.spice").read_text().replace("xcore_s", "a_n1_n1#"))
-    with pytest.raises(extract.ExtractionError, match="no net xcore_s for the inductor3's LB"):
-        extract.write_extracted(wiring, CASES / "windings.spice", CASES / "schematic.spice", tmp_path / "out.spice")
+        joined(tmp_path, magic=folder)
 
 
 def test_windings_copy_without_label(tmp_path):
-    windings = tmp_path / "windings.spice"
-    windings.write_text((CASES / "windings.spice").read_text().replace("secondary", "a_n2_n2#"))
+    folder = case_copy(tmp_path)
+    change(folder, "lna24_windings.spice", "secondary", "a_n2_n2#")
     with pytest.raises(extract.ExtractionError, match="lacks the label secondary"):
-        extract.write_extracted(CASES / "wiring.spice", windings, CASES / "schematic.spice", tmp_path / "out.spice")
+        joined(tmp_path, magic=folder)
 
 
 def test_npn_without_schematic_match(tmp_path):
-    wiring = tmp_path / "wiring.spice"
-    wiring.write_text((CASES / "wiring.spice").read_text().replace("X1 rf_out xcore_b", "X1 rf_out vbn"))
+    folder = case_copy(tmp_path)
+    change(folder, "lna24_wiring.spice", "Xstub_npn13G2_1_0 rf_out xcore_b", "Xstub_npn13G2_1_0 rf_out vbn")
     with pytest.raises(extract.ExtractionError, match="matches 0 devices of the schematic"):
-        extract.write_extracted(wiring, CASES / "windings.spice", CASES / "schematic.spice", tmp_path / "out.spice")
+        joined(tmp_path, magic=folder)
 
 
 def test_tcl_without_copies(tmp_path):
@@ -170,10 +250,178 @@ def test_tcl_without_copies(tmp_path):
         pytest.fail("magic is not on PATH or PDK_ROOT is not set")
     rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "extract.tcl")],
-                            cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+                            cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                            env=dict(os.environ, STYLE="hrhc"))
     assert "EXTRACTION FAILED: no copy to extract" in result.stdout
     assert "EXTRACTION DONE" not in result.stdout
-    assert not list((tmp_path / "build" / "extracted" / "magic").glob("*.spice"))
+
+
+def test_tcl_with_an_unknown_style(tmp_path):
+    magic = shutil.which("magic")
+    if magic is None or not os.environ.get("PDK_ROOT"):
+        pytest.fail("magic is not on PATH or PDK_ROOT is not set")
+    rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "extract.tcl")],
+                            cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                            env=dict(os.environ, STYLE="nokit"))
+    assert "EXTRACTION FAILED: STYLE must be one of typ hrhc lrlc" in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# The corner's style in ngspice
+# ---------------------------------------------------------------------------
+STYLE_DECK = """* wiring of the corner's style
+.param via_cut={via_cut}
+.subckt wire a b
+{header}
+{card}
+.ends wire
+V1 a 0 1
+X1 a 0 wire
+.control
+op
+let ohm = -1/i(V1)
+echo "ohm = $&ohm"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("via_cut, ohm", [(9, 2.0), (20, 4.0), (5, 1.0), (7, None), (9.5, None)])
+def test_ngspice_takes_the_style_of_via_cut(tmp_path, via_cut, ohm):
+    header = [line for line in cards(joined(tmp_path)) if line[0] == ".param"]
+    (_, base, scale), = extract.style_cards({("a", "b", 0): {"typ": 2.0, "hrhc": 4.0, "lrlc": 1.0}}, 1e12)
+    deck = tmp_path / "style.sp"
+    deck.write_text(STYLE_DECK.format(via_cut=via_cut, header="\n".join(" ".join(line) for line in header),
+                                      card=f"R1 a b {base:g} {scale}"))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    found = re.search(r"^ohm = (\S+)$", result.stdout, re.M)
+    if ohm is None:
+        assert result.returncode != 0 and not found, result.stdout + result.stderr
+    else:
+        assert found and float(found.group(1)) == pytest.approx(ohm), result.stdout + result.stderr
+
+
+def test_style_cards_open_a_resistor_that_a_style_lacks():
+    (_, base, scale), = extract.style_cards({("a", "b", 0): {"hrhc": 4.0}}, 1e12)
+    assert base == 4.0
+    assert scale == "scale={wtyp*1e+12+whrhc*1+wlrlc*1e+12}"
+
+
+def test_kit_via_cut_of_each_style():
+    """STYLES against the via1 contact of each variant in the kit's Magic rules, in mohm."""
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    found, variants = {}, []
+    for line in tech.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["variants"]:
+            variants = re.findall(r"\((\w*)\)", line)
+        elif words[:2] == ["contact", "via1"]:
+            for variant in variants:
+                found.setdefault(variant or "typ", int(words[2]) / 1000)
+    assert {style: found[style] for style in extract.STYLES} == extract.STYLES
+
+
+def test_every_locked_corner_takes_a_style():
+    import tomllib
+    corners = tomllib.loads((ROOT / "signoff" / "lna24.limits.toml").read_text())["corner"]
+    assert {corner["params"]["via_cut"] for corner in corners} <= set(extract.STYLES.values())
+
+
+# ---------------------------------------------------------------------------
+# Series resistance
+# ---------------------------------------------------------------------------
+def test_effective_resistance_of_a_bridge():
+    # 1 and 1 ohm in series, 2 ohm across: 2 || 2 = 1 ohm
+    resistors = [("a", "m", 1.0), ("m", "b", 1.0), ("a", "b", 2.0)]
+    assert extract.effective_resistance(resistors, "a", "b") == pytest.approx(1.0)
+    assert extract.effective_resistance(resistors, "b", "a") == pytest.approx(1.0)
+    assert extract.effective_resistance(resistors, "a", "a") == 0.0
+    assert extract.effective_resistance(resistors, "a", "z") == math.inf
+
+
+def test_effective_resistance_of_a_ladder():
+    # unbalanced bridge, solved by hand with the symmetry V(d) = 1 - V(c): 7/5 ohm
+    resistors = [("a", "c", 1.0), ("a", "d", 2.0), ("c", "d", 1.0), ("c", "b", 2.0), ("d", "b", 1.0)]
+    assert extract.effective_resistance(resistors, "a", "b") == pytest.approx(1.4)
+
+
+def test_effective_resistance_refuses_a_short():
+    with pytest.raises(extract.ExtractionError, match="a resistor of 0 ohm"):
+        extract.effective_resistance([("a", "b", 0.0)], "a", "b")
+
+
+def case_netlist(tmp_path, style="hrhc"):
+    return extract.read_extracted(joined(tmp_path), style)
+
+
+CASE_NETS = ("xcore_e", "xcore_b", "rf_out", "xcore_s", "rf_in")
+
+
+def test_series_resistance_of_the_case(tmp_path):
+    netlist = case_netlist(tmp_path)
+    found = {net: extract.series_resistance(netlist, net) for net in CASE_NETS}
+    # hrhc doubles typ: e 0.1 + 0.2 + 0.3 to Cin, b 0.5 + 2 to Rb, rf_out 0.4 to the port
+    assert found["xcore_e"] == (pytest.approx(1.2), "xcore_e__t0")
+    assert found["xcore_b"] == (pytest.approx(5.0), "xcore_b__t1")
+    assert found["rf_out"] == (pytest.approx(0.8), "rf_out")
+    assert found["xcore_s"] == (pytest.approx(1.8), "xcore_s__t0")
+    assert found["rf_in"] == (pytest.approx(0.04), "rf_in__t0")
+
+
+def netlist_with(net, ends, starts=None):
+    """A small netlist: one start pin of net and far ends at the given ohm."""
+    devices, resistors = [], []
+    if net in ("xcore_e", "xcore_b", "rf_out"):
+        pins = {"rf_out": 0, "xcore_b": 1, "xcore_e": 2}
+        nodes = ["rf_out__q", "xcore_b__q", "xcore_e__q", "vss"]
+        devices.append(extract.Device("xcore_xq1", nodes, "npn13G2", {"nx": "8"}))
+        start = nodes[pins[net]]
+    elif net == "xcore_s":
+        start = "xcore_s__lb"
+        devices.append(extract.Device("xcore_xt1", ["xcore_e__la", "vss", start, "vss"], "inductor3", {"extracted": "1"}))
+    elif net == "rf_in":
+        start = "rf_in"
+    else:
+        start = f"{net}__m1"
+        nodes = ["rf_out__d", start, "xcore_sp__s", "xcore_sp__s"] if net == "g" else \
+            ["rf_out__d", "g__g", start, start]
+        devices.append(extract.Device("X9", nodes, "sg13_lv_pmos", {}))
+    for index, ohm in enumerate(ends):
+        end = net if index == 0 and net == "rf_out" else f"{net}__far{index}"
+        devices.append(extract.Device(f"X{index}", [end, "vss"], "cap_cmim", {}))
+        resistors.append((f"Rw{index}", start, end, ohm))
+    return extract.Netlist("lna24", list(extract.PORTS), devices, [], resistors)
+
+
+@pytest.mark.parametrize("net", list(extract.RESISTANCE_BUDGET))
+@pytest.mark.parametrize("share, missed", [(0.999, False), (1.001, True)])
+def test_resistance_budget_just_past_each_limit(net, share, missed):
+    limit = extract.RESISTANCE_BUDGET[net]
+    ohm, _ = extract.series_resistance(netlist_with(net, [limit * share]), net)
+    assert (ohm > limit) is missed
+
+
+@pytest.mark.parametrize("ends", [[0.2, 0.9], [0.9, 0.2]])
+def test_series_resistance_takes_the_farthest_end_in_either_order(ends):
+    ohm, end = extract.series_resistance(netlist_with("xcore_e", ends), "xcore_e")
+    assert ohm == pytest.approx(0.9)
+    assert end == f"xcore_e__far{ends.index(0.9)}"
+
+
+def test_netlist_without_resistors_misses_every_budget(tmp_path):
+    netlist = case_netlist(tmp_path)
+    netlist.resistors = []
+    for net in CASE_NETS:
+        ohm, _ = extract.series_resistance(netlist, net)
+        assert not ohm <= extract.RESISTANCE_BUDGET[net]
+
+
+def test_series_resistance_without_a_start_pin_fails(tmp_path):
+    netlist = case_netlist(tmp_path)
+    netlist.devices = [device for device in netlist.devices if device.model != "npn13G2"]
+    with pytest.raises(extract.ExtractionError, match="no device pin to start"):
+        extract.series_resistance(netlist, "xcore_e")
 
 
 # ---------------------------------------------------------------------------
@@ -223,16 +471,24 @@ def assert_sum_of_copies(netlist, expected):
     assert not differ, "net capacitance differs from the sum of the two copies: " + "; ".join(differ)
 
 
-def test_sum_of_copies():
-    netlist = extract.read_extracted(BUILT)
-    expected = copy_shares(BUILT_WIRING, BUILT_WINDINGS)
+@pytest.mark.parametrize("style", list(extract.STYLES))
+def test_sum_of_copies(style):
+    netlist = extract.read_extracted(BUILT, style)
+    expected = copy_shares(BUILT_MAGIC / style / "lna24_wiring_c.spice", BUILT_MAGIC / style / "lna24_windings.spice")
     assert expected, "the copies' Magic netlists hold no capacitance"
+    assert_sum_of_copies(netlist, expected)
+
+
+@pytest.mark.parametrize("style", list(extract.STYLES))
+def test_case_sum_of_copies(tmp_path, style):
+    netlist = extract.read_extracted(joined(tmp_path), style)
+    expected = copy_shares(CASES / "magic" / style / "lna24_wiring_c.spice", CASES / "magic" / style / "lna24_windings.spice")
     assert_sum_of_copies(netlist, expected)
 
 
 def test_sum_of_copies_just_past_tolerance(tmp_path):
     netlist = extract.read_extracted(joined(tmp_path))
-    expected = copy_shares(CASES / "wiring.spice", CASES / "windings.spice")
+    expected = copy_shares(CASES / "magic" / "typ" / "lna24_wiring_c.spice", CASES / "magic" / "typ" / "lna24_windings.spice")
     assert_sum_of_copies(netlist, {net: farads * 1.00009 for net, farads in expected.items()})
     with pytest.raises(AssertionError, match="rf_out"):
         assert_sum_of_copies(netlist, dict(expected, rf_out=expected["rf_out"] * 1.00011))
@@ -241,15 +497,29 @@ def test_sum_of_copies_just_past_tolerance(tmp_path):
 def test_sum_of_copies_sees_a_lost_copy(tmp_path):
     netlist = extract.read_extracted(joined(tmp_path))
     empty = tmp_path / "empty.spice"
-    empty.write_text(".subckt lna24_wiring_flat rf_in rf_out en vdd vss\n.ends\n")
+    empty.write_text(".subckt lna24_wiring rf_in rf_out en vdd vss\n.ends\n")
     with pytest.raises(AssertionError, match="differs from the sum"):
-        assert_sum_of_copies(netlist, copy_shares(empty, CASES / "windings.spice"))
+        assert_sum_of_copies(netlist, copy_shares(empty, CASES / "magic" / "typ" / "lna24_windings.spice"))
 
 
 def test_wiring_carries_resistance():
-    netlist = extract.read_extracted(BUILT)
-    wires = [name for name, *_ in netlist.resistors if not name.lower().startswith("rfloat")]
-    assert wires, "the extracted netlist carries no wiring resistance"
+    netlist = extract.read_extracted(BUILT, "hrhc")
+    wires = {extract.base_net(a) for name, a, b, _ in netlist.resistors if not name.lower().startswith("rfloat")}
+    missing = [net for net in extract.RF_NETS if net not in wires]
+    assert not missing, f"no wiring resistance on {', '.join(missing)}"
+
+
+# ---------------------------------------------------------------------------
+# Resistance budget of the built extraction
+# ---------------------------------------------------------------------------
+def test_resistance_budget():
+    found, misses = extract.resistance_misses(extract.read_extracted(BUILT, "hrhc"))
+    typical, _ = extract.resistance_misses(extract.read_extracted(BUILT, "typ"))
+    print()
+    print(f"{'net':<10} {'ss ohm':>9} {'tt ohm':>9} {'budget':>7}  far end at ss")
+    for net, (ohm, end) in found.items():
+        print(f"{net:<10} {ohm:9.3f} {typical[net][0]:9.3f} {extract.RESISTANCE_BUDGET[net]:7g}  {end}")
+    assert not misses, "series resistance over budget at ss: " + "; ".join(misses)
 
 
 # ---------------------------------------------------------------------------
@@ -301,9 +571,9 @@ def near_hand(hand, magic):
 
 def test_primary_winding_against_hand():
     geometry = json.loads((ROOT / "build" / "cells" / "lna24.json").read_text())["transformer"]
-    pairs = node_geometry(BUILT_WINDINGS.parent / "lna24_windings_flat.ext", "primary")
+    pairs = node_geometry(BUILT_MAGIC / "typ" / "lna24_windings.ext", "primary")
     hand = primary_by_hand(geometry, pairs)
-    magic = extract.winding_capacitances(extract.read_magic(BUILT_WINDINGS))["primary"]
+    magic = extract.winding_capacitances(extract.read_magic(ROOT / extract.WINDINGS))["primary"]
     print(f"primary to substrate: hand {hand * 1e15:.1f} fF (TopMetal2 {pairs[TM2_CLASS][0]:.0f} um2, "
           f"{pairs[TM2_CLASS][1]:.0f} um), Magic {magic * 1e15:.1f} fF")
     assert near_hand(hand, magic)
@@ -315,21 +585,22 @@ def test_hand_tolerance_just_past_limit(ratio, expected):
 
 
 # ---------------------------------------------------------------------------
-# Wiring budget
+# Wiring capacitance budget
 # ---------------------------------------------------------------------------
 def test_bottom_plate_hand():
     # 25 um MIM: plate 26.2 um square, 686.44 um2 * 7.136 + 104.8 um * 27.527 aF
     assert extract.bottom_plate(25, 25) == pytest.approx((686.44 * 7.136 + 104.8 * 27.527) * 1e-18)
 
 
-def budget_netlist(tmp_path, substrate, coupling):
-    """A joined case netlist with its rf_out and xcore_sp wiring and one RF coupling set."""
+def budget_netlist(tmp_path, substrate, coupling, extra=""):
+    """The joined case netlist with its rf_out and xcore_sp wiring and one RF coupling set."""
     path = joined(tmp_path)
-    text, count = re.subn(r"^(Cw\d+ rf_out vss) \S+$", rf"\g<1> {substrate['rf_out']:.6g}", path.read_text(), flags=re.M)
+    text, count = re.subn(r"^(Cw\d+ rf_out vss) \S+ ", rf"\g<1> {substrate['rf_out']:.6g} ", path.read_text(),
+                          flags=re.M)
     assert count == 1
     text = text.replace(".ends lna24", f"Cw90 xcore_sp vss {substrate['xcore_sp']:.6g}\n"
                                        f"Cw91 g xcore_sp {coupling:.6g}\n"
-                                       "X90 xcore_e xcore_sp cap_cmim w=36u l=36u\n.ends lna24")
+                                       f"X90 xcore_e xcore_sp__t0 cap_cmim w=36u l=36u\n{extra}.ends lna24")
     path.write_text(text)
     return extract.read_extracted(path)
 
@@ -354,19 +625,17 @@ def test_budget_just_past_limits(tmp_path, rf_out, xcore_sp, coupling, missed):
 
 @pytest.mark.parametrize("pair, missed", [(("rf_out", "vbn"), ["rf_out to vbn"]), (("en", "vbn"), [])])
 def test_budget_counts_coupling_to_a_quiet_net(tmp_path, pair, missed):
-    budget_netlist(tmp_path, {"rf_out": 5e-15, "xcore_sp": 10e-15 + extract.bottom_plate(36, 36)}, 1e-15)
-    path = tmp_path / "lna24.spice"
-    path.write_text(path.read_text().replace(".ends lna24", f"Cw92 {pair[0]} {pair[1]} 3.01e-15\n.ends lna24"))
-    nets, couplings = extract.budget(extract.read_extracted(path))
+    netlist = budget_netlist(tmp_path, {"rf_out": 5e-15, "xcore_sp": 10e-15 + extract.bottom_plate(36, 36)}, 1e-15,
+                             f"Cw92 {pair[0]} {pair[1]} 3.01e-15\n")
+    nets, couplings = extract.budget(netlist)
     assert [miss.split(":")[0] for miss in extract.budget_misses(nets, couplings)] == missed
 
 
 @pytest.mark.parametrize("plates, missed", [("X91 g xcore_sp cap_cmim w=8u l=8u\n", []), ("", ["g to xcore_sp"])])
 def test_budget_leaves_out_coupling_across_a_mim(tmp_path, plates, missed):
-    budget_netlist(tmp_path, {"rf_out": 5e-15, "xcore_sp": 10e-15 + extract.bottom_plate(36, 36)}, 3.01e-15)
-    path = tmp_path / "lna24.spice"
-    path.write_text(path.read_text().replace(".ends lna24", plates + ".ends lna24"))
-    nets, couplings = extract.budget(extract.read_extracted(path))
+    netlist = budget_netlist(tmp_path, {"rf_out": 5e-15, "xcore_sp": 10e-15 + extract.bottom_plate(36, 36)}, 3.01e-15,
+                             plates)
+    nets, couplings = extract.budget(netlist)
     assert [miss.split(":")[0] for miss in extract.budget_misses(nets, couplings)] == missed
 
 

@@ -37,7 +37,7 @@ if MODE == "cases":
     print("RESULT " + json.dumps(results))
 else:
     table = module.read_table(TABLE)
-    layout, labels = module.build(table)
+    layout, labels, _ = module.build(table)
     instances = {instance["name"] for instance in table["cells"]["lna24"]["instances"]}
     nets = {net for device in module.flatten(table) for net in device[3].values()}
     print("RESULT " + json.dumps({"nets": sorted(nets), "labelled": sorted({net for net, _ in labels})}))
