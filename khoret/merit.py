@@ -28,42 +28,97 @@ def fom(iip3_dbm, gain_db, nf_db, power_mw):
 # ---------------------------------------------------------------------------
 ROWS = {"iip3_dbm": ("iip3", "dBm"), "gain_db": ("gain", "dB"), "nf_db": ("noise_figure", "dB"),
         "supply_ua": ("supply_current", "uA")}
+NETLISTS = ("layout", "schematic")
 
 
 def read_values(path):
-    """Nominal figures by corner from the values.csv of a signoff run."""
+    """Nominal figures by where, from the extracted rows of the values.csv of a
+    signoff run."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ValueError(f"can't read {path}: {error.strerror}") from None
     rows = list(csv.DictReader(text.splitlines()))
-    if not rows or not {"row", "where", "value", "unit"} <= set(rows[0]):
-        raise ValueError(f"{path}: no rows with the columns row, where, value and unit")
+    if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
+        raise ValueError(f"{path}: no rows with the columns row, where, value, unit and netlist")
 
     found = {}
-    for row in rows:
+    extracted = False
+    for line, row in enumerate(rows, 2):
+        if None in row or None in row.values():
+            raise ValueError(f"{path}:{line}: the fields do not match the header")
+        if not row["where"].split():
+            raise ValueError(f"{path}:{line}: {row['row']} has no where")
         if "sample" in row["where"]:
             continue
         for key, (name, unit) in ROWS.items():
             if row["row"] != name:
                 continue
+            if row["netlist"] not in NETLISTS:
+                raise ValueError(f"{path}: {name} at {row['where']} is on netlist {row['netlist']!r}, "
+                                 f"not {' or '.join(NETLISTS)}")
+            if row["netlist"] != "layout":
+                continue
+            extracted = True
             if row["unit"] != unit:
                 raise ValueError(f"{path}: {name} at {row['where']} is in {row['unit']!r}, not {unit}")
             try:
                 value = float(row["value"])
             except ValueError:
                 raise ValueError(f"{path}: {name} at {row['where']} is not a number") from None
-            found.setdefault(row["where"], {})[key] = value
+            figures = found.setdefault(row["where"], {})
+            if key in figures:
+                raise ValueError(f"{path}: {name} at {row['where']} appears twice on the extracted netlist")
+            figures[key] = value
+    if not extracted:
+        raise ValueError(f"{path}: no {', '.join(name for name, _ in ROWS.values())} on the extracted netlist")
     return found
 
 
+def own_figures(values, corner, path):
+    """Figures of a corner at its own temperature, with nothing else changed."""
+    figures, source = {}, {}
+    for where, found in values.items():
+        name, *changes = where.split()
+        if name != corner["name"]:
+            continue
+
+        # conditions of the point
+        conditions = {}
+        for change in changes:
+            setting, equals, value = change.partition("=")
+            if not equals or not setting or not value:
+                raise ValueError(f"{path}: can't read the condition {change!r} of {where!r}")
+            conditions[setting] = value
+        if "temp" in conditions:
+            try:
+                temperature = float(conditions["temp"])
+            except ValueError:
+                raise ValueError(f"{path}: temp of {where!r} is not a number") from None
+            if "temp" not in corner or temperature != corner["temp"]:
+                continue
+            del conditions["temp"]
+        if conditions:
+            continue
+
+        # Merge the bare corner with the corner at its own temperature: a row
+        # without at, such as iip3, is written with no temperature.
+        for key, value in found.items():
+            if key in figures:
+                raise ValueError(f"{path}: {ROWS[key][0]} at {corner['name']} appears twice, "
+                                 f"at {source[key]!r} and {where!r}")
+            figures[key], source[key] = value, where
+    return figures
+
+
 def corner_figures(values_path, limits_path):
-    """FOM of each corner of the limits file, with the figures it rests on."""
+    """FOM of each corner of the limits file at the corner's own temperature,
+    with the figures it rests on."""
     corners = tomllib.loads(Path(limits_path).read_text()).get("corner", [])
     values = read_values(values_path)
     table = []
     for corner in corners:
-        figures = values.get(corner["name"], {})
+        figures = own_figures(values, corner, values_path)
         missing = [ROWS[key][0] for key in ROWS if key not in figures]
         if missing:
             raise ValueError(f"{values_path}: no {', '.join(missing)} at {corner['name']}")

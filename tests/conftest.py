@@ -22,10 +22,18 @@ def listed_misses(path=PENDING):
     return misses
 
 
-def pytest_collection_modifyitems(config, items):
-    misses = listed_misses()
+def mark_listed_misses(items, path=PENDING):
+    """Mark each listed test as a strict expected failure by assertion."""
+    misses = listed_misses(path)
     for item in items:
         test_id = item.nodeid.split("/")[-1]
-        if test_id in misses:
-            # strict, so that a miss that starts to pass must leave the list
-            item.add_marker(pytest.mark.xfail(reason=f"listed miss: {misses[test_id]}", strict=True))
+        if test_id not in misses:
+            continue
+        # Take only an AssertionError as the miss, so that a crash such as a
+        # missing built file fails the run. strict fails a miss that passes.
+        marker = pytest.mark.xfail(reason=f"listed miss: {misses[test_id]}", raises=AssertionError, strict=True)
+        item.add_marker(marker)
+
+
+def pytest_collection_modifyitems(config, items):
+    mark_listed_misses(items)

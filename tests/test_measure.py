@@ -249,7 +249,11 @@ def test_ton_bench_reads_a_first_order_lag(tmp_path):
 @pytest.mark.spice
 def test_ton_bench_reads_a_lag_just_inside_two_us(tmp_path):
     tau = 1.95e-6 / WITHIN
-    _, found = run_ton(tmp_path, gated(tau))
+    try:
+        _, found = run_ton(tmp_path, gated(tau))
+    except measure.MeasureError as error:
+        # a refusal to judge is this test's miss, not a crash
+        raise AssertionError(f"the measure read no turn-on: {error}") from None
     assert found["ton_us"] == pytest.approx(1.95, rel=0.01)
 
 

@@ -2,6 +2,7 @@
 # test_merit.py: figure of merit of eq. 4-22
 # ---------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -57,9 +58,10 @@ def test_garbled_input_fails(value):
 # ---------------------------------------------------------------------------
 # Figures of a signoff run
 # ---------------------------------------------------------------------------
-CASES  = Path(__file__).resolve().parent / "cases" / "merit"
-VALUES = CASES / "values.csv"
-LIMITS = CASES / "limits.toml"
+CASES        = Path(__file__).resolve().parent / "cases" / "merit"
+VALUES       = CASES / "values.csv"
+LIMITS       = CASES / "limits.toml"
+TEMPERATURES = CASES / "temperatures.csv"
 
 
 def test_corner_figures_of_a_run():
@@ -71,9 +73,9 @@ def test_corner_figures_of_a_run():
     assert table["ss"][2] == pytest.approx(1 * 10 / (1.0 * 0.05), rel=1e-4)
 
 
-def replaced(tmp_path, old, new):
-    path = tmp_path / "values.csv"
-    text = VALUES.read_text()
+def replaced(tmp_path, old, new, source=VALUES):
+    path = tmp_path / source.name
+    text = source.read_text()
     assert old in text
     path.write_text(text.replace(old, new))
     return path
@@ -84,6 +86,12 @@ def replaced(tmp_path, old, new):
     ("iip3,ss,0,dBm", "iip3,ss,0,dB", "not dBm"),
     ("noise_figure,ss,3.0103,dB,layout\n", "", "no noise_figure at ss"),
     ("row,where,value,unit", "row,corner,value,unit", "no rows"),
+    ("gain,tt,14.2,dB,layout", "gain,tt,14.2,dB", "do not match the header"),
+    ("gain,tt,14.2,dB,layout", "gain,tt,14.2,dB,layout,layout", "do not match the header"),
+    ("gain,tt,14.2,dB,layout", "gain, ,14.2,dB,layout", "gain has no where"),
+    ("gain,tt,14.2,dB,layout", "gain,tt,14.2,dB,", "gain at tt is on netlist ''"),
+    ("gain,tt,14.2,dB,layout", "gain,tt,14.2,dB,Layout", "gain at tt is on netlist 'Layout'"),
+    (",layout\n", ",schematic\n", "on the extracted netlist"),
 ])
 def test_corner_figures_fail_on_a_garbled_run(tmp_path, old, new, message):
     with pytest.raises(ValueError, match=message):
@@ -96,6 +104,83 @@ def test_corner_figures_fail_without_a_file(tmp_path):
     (tmp_path / "values.csv").write_text("")
     with pytest.raises(ValueError, match="no rows"):
         corner_figures(tmp_path / "values.csv", LIMITS)
+
+
+# ---------------------------------------------------------------------------
+# Extracted rows alone
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("new", [
+    "gain,tt,30,dB,schematic\ngain,tt,14.2,dB,layout\n",
+    "gain,tt,14.2,dB,layout\ngain,tt,30,dB,schematic\n",
+])
+def test_schematic_row_is_left_out(tmp_path, new):
+    path = replaced(tmp_path, "gain,tt,14.2,dB,layout\n", new)
+    table = {name: (figures, merit) for name, figures, _, merit in corner_figures(path, LIMITS)}
+    assert table["tt"][0]["gain_db"] == 14.2
+    assert table["tt"][1] == pytest.approx(10.4, abs=0.05)
+
+
+@pytest.mark.parametrize("new", [
+    "gain,tt,14.2,dB,layout\ngain,tt,14.2,dB,layout\n",
+    "gain,tt,14.2,dB,layout\ngain,tt,30,dB,layout\n",
+    "gain,tt,30,dB,layout\ngain,tt,14.2,dB,layout\n",
+])
+def test_repeated_row_fails(tmp_path, new):
+    path = replaced(tmp_path, "gain,tt,14.2,dB,layout\n", new)
+    with pytest.raises(ValueError, match=re.escape(f"{path}: gain at tt appears twice")):
+        corner_figures(path, LIMITS)
+
+
+def test_file_without_netlist_column_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.read_text().replace(",netlist\n", "\n").replace(",layout\n", "\n"))
+    with pytest.raises(ValueError, match=re.escape(f"{path}: no rows with the columns row, where, value, unit and netlist")):
+        corner_figures(path, LIMITS)
+
+
+# ---------------------------------------------------------------------------
+# Temperature points
+# ---------------------------------------------------------------------------
+def limits_with_temperatures(tmp_path):
+    path = tmp_path / "limits.toml"
+    text = LIMITS.read_text()
+    assert text.count("vdd  = 1.2\n") == 1 and text.count("vdd  = 1.0\n") == 1
+    path.write_text(text.replace("vdd  = 1.2\n", "vdd  = 1.2\ntemp = 27\n").replace("vdd  = 1.0\n", "vdd  = 1.0\ntemp = 125\n"))
+    return path
+
+
+def test_corner_figures_at_own_temperature(tmp_path):
+    table = {name: (figures, power, merit)
+             for name, figures, power, merit in corner_figures(TEMPERATURES, limits_with_temperatures(tmp_path))}
+    assert list(table) == ["tt", "ss"]
+    assert table["tt"][0] == {"supply_ua": 25, "gain_db": 14.2, "nf_db": 3.3, "iip3_dbm": -11.6}
+    assert table["tt"][2] == pytest.approx(10.4, abs=0.05)
+    assert table["ss"][0] == {"supply_ua": 50, "gain_db": 20, "nf_db": 3.0103, "iip3_dbm": 0}
+    assert table["ss"][2] == pytest.approx(1 * 10 / (1.0 * 0.05), rel=1e-4)
+
+
+def test_own_temperature_as_a_decimal(tmp_path):
+    path = replaced(tmp_path, "gain,tt temp=27,14.2", "gain,tt temp=27.0,14.2", TEMPERATURES)
+    table = {name: figures for name, figures, _, _ in corner_figures(path, limits_with_temperatures(tmp_path))}
+    assert table["tt"]["gain_db"] == 14.2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("gain,tt temp=27,14.2", "gain,tt temp=27.1,14.2", "no gain at tt"),
+    ("gain,tt temp=27,14.2", "gain,tt temp=hot,14.2", "temp of 'tt temp=hot' is not a number"),
+    ("gain,tt temp=27,14.2", "gain,tt temp27,14.2", "can't read the condition 'temp27'"),
+    ("iip3,tt,-11.6,dBm,layout\n", "iip3,tt,-11.6,dBm,layout\niip3,tt temp=27,-11,dBm,layout\n",
+     "iip3 at tt appears twice"),
+])
+def test_temperature_points_fail_when_garbled(tmp_path, old, new, message):
+    path = replaced(tmp_path, old, new, TEMPERATURES)
+    with pytest.raises(ValueError, match=re.escape(message)):
+        corner_figures(path, limits_with_temperatures(tmp_path))
+
+
+def test_corner_without_temperature_takes_bare_rows_alone():
+    with pytest.raises(ValueError, match="no gain, noise_figure, supply_current at tt"):
+        corner_figures(TEMPERATURES, LIMITS)
 
 
 def test_command_prints_a_table(capsys):
