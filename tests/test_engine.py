@@ -40,9 +40,9 @@ def control(*lines):
 # ---------------------------------------------------------------------------
 def test_corners_of_the_limits_file():
     found = engine.corners(LIMITS)
-    assert list(found) == ["tt", "ss", "ff"]
-    assert [found[name]["temp"] for name in found] == [27, 125, -40]
-    assert all("tm2_sheet" in corner["params"] for corner in found.values())
+    assert list(found) == ["tt", "ss", "ff", "ss_lowres", "ff_highres"]
+    assert [found[name]["temp"] for name in found] == [27, 125, -40, 125, -40]
+    assert all({"tm2_sheet", "via_cut", "metal_sheet"} <= set(corner["params"]) for corner in found.values())
 
 
 @pytest.mark.parametrize("text, match", [
@@ -96,6 +96,8 @@ def test_deck_header(tmp_path):
         ".param fstab_low=1000000000.0",
         ".param fstab_high=10000000000.0",
         ".param tm2_sheet=0.0145",
+        ".param via_cut=20",
+        ".param metal_sheet=0.103",
         f".include {includes[0]}",
         f".include {includes[1]}",
         "Rload a 0 1k",
@@ -116,7 +118,7 @@ def test_empty_deck_fails(body):
 
 def test_deck_of_one_line_after_the_title():
     text = engine.deck("lna24 dc bench\n.end\n", engine.corners(LIMITS)["tt"], [])
-    assert text.splitlines()[-2:] == [".param tm2_sheet=0.011", ".end"]
+    assert text.splitlines()[-2:] == [".param metal_sheet=0.088", ".end"]
 
 
 def test_empty_run_fails():
