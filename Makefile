@@ -20,7 +20,7 @@ BENCH    ?=
 CORNER   ?= tt
 SIM      ?= --schematic --samples 0
 
-.PHONY: all install kit netlists layout extract test check-layout signoff sim clean
+.PHONY: all install kit netlists layout extract extract-c test check-layout signoff sim clean
 
 all: netlists layout
 
@@ -83,6 +83,11 @@ $(EXTRACTED): build/gds/lna24_wiring.gds build/gds/lna24_windings.gds layout/ext
 	          rm -rf build/extracted/magic/$$style; exit 1; }; \
 	done
 	$(VENV)/bin/python -m khoret.extract
+
+# The same extraction without wiring resistance, for comparison:
+# signoff sim ... -D netlist=build/extracted/lna24_c.spice runs it.
+extract-c: $(EXTRACTED)
+	$(VENV)/bin/python -m khoret.extract --capacitance-only --out build/extracted/lna24_c.spice
 
 # ---------------------------------------------------------------------------
 # Checks

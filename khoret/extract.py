@@ -314,8 +314,12 @@ class Style:
     records:    dict
 
 
-def read_style(folder, name, record):
-    """Magic's netlist, resistor network and node records of the wiring copy in one style folder."""
+def read_style(folder, name, record, resistance=True):
+    """Magic's netlist, resistor network and node records of the wiring copy in one style folder.
+
+    Without resistance, every terminal sits on its net's one node and the
+    netlist carries capacitance only, for comparison.
+    """
     folder = Path(folder)
     netlist = read_magic(folder / "lna24_wiring.spice", "lna24_wiring")
     if sorted(netlist.ports) != sorted(PORTS):
@@ -363,6 +367,10 @@ def read_style(folder, name, record):
     for a, b, farads in capacitors:
         if farads < 0:
             raise ExtractionError(f"{folder}: negative capacitance {farads:g} F between {a} and {b}")
+    if not resistance:
+        devices = [device for device in lumped.devices if device.model not in lumped.blackboxes]
+        stubs = {model: {pin: (net, node_name(net)) for pin, (net, _) in nodes.items()} for model, nodes in stubs.items()}
+        resistors = []
     devices = [Device(device.name, [node_name(node) for node in device.nodes], device.model, device.parameters)
                for device in devices]
     return Style(name, devices, stubs, capacitors, resistors, records)
@@ -591,7 +599,7 @@ def style_cards(elements, absent):
     return cards
 
 
-def write_extracted(magic=MAGIC, record_path=RECORD, schematic_path=SCHEMATIC, out_path=OUT):
+def write_extracted(magic=MAGIC, record_path=RECORD, schematic_path=SCHEMATIC, out_path=OUT, resistance=True):
     record_path = Path(record_path)
     if not record_path.is_file():
         raise ExtractionError(f"{record_path}: no such record of the wiring copy; make extract writes it")
@@ -599,7 +607,7 @@ def write_extracted(magic=MAGIC, record_path=RECORD, schematic_path=SCHEMATIC, o
     styles, windings = {}, {}
     for name in STYLES:
         folder = Path(magic) / name
-        styles[name] = read_style(folder, name, record)
+        styles[name] = read_style(folder, name, record, resistance)
         windings[name] = read_magic(folder / "lna24_windings.spice")
     lines, islands, floating = join(styles, windings, record, schematic_path)
 
@@ -615,6 +623,8 @@ def write_extracted(magic=MAGIC, record_path=RECORD, schematic_path=SCHEMATIC, o
         ", ".join(f"{name} at {ohm} ohm" for name, ohm in STYLES.items()) + ".",
         "* A via_cut of no style makes every scale undefined, and ngspice stops.",
     ]
+    if not resistance:
+        banner.append("* Capacitance only: the wiring resistance is left out, for comparison.")
     if islands:
         banner.append("* Orphaned metal islands, reached only by capacitance:")
         banner += [f"*   {node} on {METAL_TYPES[tile]} at ({x:.2f}, {y:.2f}) um" for node, _, tile, x, y in islands]
@@ -889,9 +899,12 @@ def main(argv=None):
     parser.add_argument("--record", default=RECORD)
     parser.add_argument("--schematic", default=SCHEMATIC)
     parser.add_argument("--out", default=OUT)
+    parser.add_argument("--capacitance-only", action="store_true",
+                        help="leave the wiring resistance out, for comparison")
     arguments = parser.parse_args(argv)
     try:
-        out = write_extracted(arguments.magic, arguments.record, arguments.schematic, arguments.out)
+        out = write_extracted(arguments.magic, arguments.record, arguments.schematic, arguments.out,
+                              not arguments.capacitance_only)
         for style in STYLES:
             read_extracted(out, style)
     except ExtractionError as error:
