@@ -2,6 +2,7 @@
 # test_copies.py: the wiring copy through Magic, on changed drawings
 # ---------------------------------------------------------------------------
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -126,3 +127,109 @@ def test_cut_route_is_refused(net, tmp_path):
     with pytest.raises(extract.ExtractionError, match="cut"):
         extract.write_extracted(magic(tmp_path), gds / "lna24_wiring.json", ROOT / "build" / "cells" / "lna24.spice",
                                 tmp_path / "lna24.spice")
+
+
+# ---------------------------------------------------------------------------
+# Q1's emitter path against a hand count
+# ---------------------------------------------------------------------------
+# KLayout counts the cuts of each via level inside the emitter's Metal2 pin
+# of the npn13G2 with the most emitters, over its whole height, where the
+# emitter's stack stands.
+COUNT = """
+import json
+
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(GDS)
+top = layout.top_cell()
+emitter = layout.find_layer(33, 0)
+found = None
+instances = top.begin_instances_rec()
+while not instances.at_end():
+    cell = instances.inst_cell()
+    count = db.Region(cell.begin_shapes_rec(emitter)).merged().count() if emitter is not None else 0
+    if count and (found is None or count > found[0]):
+        trans = instances.dtrans() * instances.inst_dtrans()
+        pin = db.Region(cell.begin_shapes_rec(layout.find_layer(10, 2))).bbox().to_dtype(layout.dbu)
+        found = (count, pin.transformed(trans), cell.dbbox().transformed(trans))
+    instances.next()
+_, pin, extent = found
+window = db.DBox(pin.left, extent.bottom, pin.right, extent.top)
+cuts = {}
+for name, pair in (("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0)), ("TopVia1", (125, 0))):
+    region = db.Region(top.begin_shapes_rec(layout.find_layer(*pair)))
+    inside = region & db.Region(window.to_itype(layout.dbu))
+    cuts[name] = inside.count()
+print("COUNT " + json.dumps(cuts))
+"""
+
+# typ and hrhc values of the kit's Magic rules: ohm a cut, ohm/sq of TopMetal1
+CUT_OHM   = {"typ": {"Via2": 9, "Via3": 9, "Via4": 9, "TopVia1": 2.2},
+             "hrhc": {"Via2": 20, "Via3": 20, "Via4": 20, "TopVia1": 4}}
+TM1_SHEET = {"typ": 0.018, "hrhc": 0.021}
+HAND_TOLERANCE = 0.20
+
+
+def emitter_by_hand(cuts, record, style):
+    """Stack cuts in parallel level by level, then the TopMetal1 run from the emitter to LA.
+
+    The run is the Manhattan distance between the two pins over the narrowest
+    drawn TopMetal1 of e, so it counts no more squares than the route has.
+    """
+    stack = sum(CUT_OHM[style][name] / count if count else math.inf for name, count in cuts.items())
+    pins = {stub["model"]: stub["pins"] for stub in record["stubs"]}
+    q1 = next(stub["pins"]["e"] for stub in record["stubs"] if stub["model"] == "npn13G2"
+              and stub["nx"] == max(s["nx"] for s in record["stubs"] if s["model"] == "npn13G2"))
+    la = pins["inductor3"]["LA"]
+    widths = [min(right - left, top - bottom) for net, metal, left, bottom, right, top in record["rf"]
+              if net == "xcore_e" and metal == "TopMetal1"]
+    squares = (abs(q1[1] - la[1]) + abs(q1[2] - la[2])) / max(widths)
+    return stack, squares * TM1_SHEET[style]
+
+
+def emitter_path(style):
+    """Q1's emitter pin to LA in the built netlist of one style."""
+    netlist = extract.read_extracted(ROOT / extract.OUT, style)
+    q1 = next(device for device in netlist.devices if device.name == "xcore_xq1")
+    la = next(device for device in netlist.devices if device.model == "inductor3").nodes[0]
+    resistors = [(a, b, ohm) for name, a, b, ohm in netlist.resistors
+                 if extract.base_net(a) == "xcore_e" and extract.base_net(b) == "xcore_e"]
+    return extract.effective_resistance(resistors, q1.nodes[2], la)
+
+
+@pytest.fixture(scope="module")
+def emitter_count(tmp_path_factory):
+    out = klayout(tmp_path_factory.mktemp("count"), COUNT, GDS=ROOT / "build" / "gds" / "lna24.gds")
+    cuts = json.loads(next(line for line in out.splitlines() if line.startswith("COUNT "))[len("COUNT "):])
+    record = json.loads((ROOT / "build" / "gds" / "lna24_wiring.json").read_text())
+    return cuts, record
+
+
+def near(hand, extracted):
+    return abs(extracted / hand - 1) <= HAND_TOLERANCE
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_hand_count_tolerance_just_past_limit(ratio, expected):
+    assert near(1.0, ratio) is expected
+
+
+def test_emitter_path_against_hand_count(emitter_count):
+    cuts, record = emitter_count
+    stack, run = emitter_by_hand(cuts, record, "typ")
+    extracted = emitter_path("typ")
+    print(f"\nemitter to LA at typ: cuts {cuts}, hand {stack:.3f} ohm of stack + {run:.3f} ohm of TopMetal1 "
+          f"= {stack + run:.3f} ohm, extracted {extracted:.3f} ohm")
+    assert all(count > 1 for count in cuts.values()), f"a level of the emitter stack has a single cut: {cuts}"
+    assert near(stack + run, extracted)
+
+
+def test_emitter_path_from_tt_to_ss_follows_the_cuts(emitter_count):
+    # Via1 to Via4 go from 9 to 20 ohm, TopVia1 from 2.2 to 4 and TopMetal1
+    # from 18 to 21 mohm/sq, so a swapped style (lrlc at ss) can't pass.
+    cuts, record = emitter_count
+    expected = sum(emitter_by_hand(cuts, record, "hrhc")) / sum(emitter_by_hand(cuts, record, "typ"))
+    found = emitter_path("hrhc") / emitter_path("typ")
+    print(f"\nemitter path at ss over tt: {found:.3f}, by the cuts {expected:.3f}")
+    assert abs(found / expected - 1) <= 0.10

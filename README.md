@@ -136,18 +136,48 @@ runs the tests. Both need `PDK_ROOT` to name the folder that holds
 
 `make netlists` renders the cells, the transformer model and the testbenches
 into `build/`, and `make layout` draws `build/gds/lna24.gds` with KLayout,
-with two copies beside it for the extraction: the block without its windings,
-every net labelled, and the windings alone, cut at their common terminal.
-`make extract` runs `layout/extract.tcl` in Magic on both copies and joins
-them into `build/extracted/lna24.spice`, the netlist that signoff simulates,
-with the transformer model at `extracted=1`. `make check-layout` checks the
-transformer's orientation and winding sense from the GDS, which LVS can't
-see. The targets are file-based, so a second call does nothing until a
+with the windings copy and a net file beside it. `make extract` makes the
+wiring copy, runs Magic on both copies in each of the kit's three wiring
+styles, and joins them into `build/extracted/lna24.spice`, the netlist that
+signoff simulates (section 2.1). `make extract-c` writes the same netlist
+without wiring resistance, and `signoff sim signoff/lna24.toml BENCH -D
+netlist=build/extracted/lna24_c.spice` runs it. `make check-layout` checks
+the transformer's orientation and winding sense from the GDS, which LVS
+can't see. The targets are file-based, so a second call does nothing until a
 source changes. `make sim BENCH=ac CORNER=ss` runs one bench on the
-schematic at one corner, `SIM='--samples 0'` runs it on the extracted
-netlist, and `SIM='--samples 40'` adds the mismatch samples. `.ci/run`
-builds from a clean clone, runs the tests and the sign-off, and prints the
-open items and its own run time.
+schematic at one corner and its three temperatures, `SIM='--samples 0'` runs
+it on the extracted netlist, and `SIM='--samples 40'` adds the mismatch
+samples. `.ci/run` builds from a clean clone, runs the tests and the
+sign-off, and prints the open items and its own run time.
+
+### 2.1 Extraction
+
+Magic can't extract the whole drawing, because the spiral joins `e`, `s` and
+`vss`, so it extracts two copies. `layout/copies.py` makes the wiring copy
+from the GDS: the block without its windings, flattened, with one label on
+each net at one device pin (the port label on a port), so that a cut route
+stays two nets. The npn13G2 device layers are cleared from it, because
+Magic's resistance extraction stops with a segmentation fault on the
+unconnected emitter node that Magic makes of each npn13G2. Each HBT and the
+transformer's pins LA, LC and LB become ports of stub cells, which Magic
+keeps as black boxes, so extresist places a node at each terminal. The
+emitter count of each HBT is counted from its emitter windows in the
+drawing. The windings copy holds the windings alone, cut at LC.
+
+`layout/extract.tcl` extracts both copies in the kit's typ, hrhc and lrlc
+styles, the wiring copy with extresist, and `khoret/extract.py` joins them.
+The joined netlist holds the devices once, an npn13G2 card at each drawn
+HBT, and the `inductor3` at `extracted=1` on the stub nodes. Each wiring
+resistor and capacitor carries its typ value and a scale that gives its
+value in the style of the corner, chosen by the corner's `via_cut` (9, 20
+and 5 ohm for typ, hrhc and lrlc). signoff reads the typ values, and a
+`via_cut` of no style leaves every scale undefined, so ngspice stops. The
+capacitance comes from Magic's netlist without resistance, put on the node
+that the label names, because extresist's own node shares count the net's
+capacitance twice. The netlist banner names every orphaned metal island, a
+piece of metal that only capacitance reaches. One that lies on the drawn
+wiring of an RF net fails the join, and so does a net without a label that
+reaches a device.
 
 ## 3 Tools
 
