@@ -90,24 +90,37 @@ def path(cell, name, points, width):
     cell.shapes(layer(cell.layout(), name)).insert(db.DPath(points, width, width / 2, width / 2))
 
 
+def cut_array(cell, name, size, space, margin, region, crowded=None, limit=3):
+    """Fill region with square cuts of name, margin in from its edges.
+
+    An array of more than limit rows and limit columns takes the crowded space,
+    which the kit asks for in one direction only; the direction that keeps
+    more cuts is chosen.
+    """
+    def count(extent, gap):
+        return max(1, int((extent - 2 * margin + gap) // (size + gap)))
+
+    columns, rows = count(region.width(), space), count(region.height(), space)
+    pitch_x = pitch_y = size + space
+    if crowded and min(columns, rows) > limit:
+        across, down = count(region.width(), crowded), count(region.height(), crowded)
+        if across * rows >= columns * down:
+            columns, pitch_x = across, size + crowded
+        else:
+            rows, pitch_y = down, size + crowded
+    left = snap(region.center().x - (columns * pitch_x - (pitch_x - size)) / 2)
+    bottom = snap(region.center().y - (rows * pitch_y - (pitch_y - size)) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * pitch_x, bottom + j * pitch_y
+            box(cell, name, x, y, x + size, y + size)
+    return columns * rows
+
+
 def via_array(cell, lower, region):
     """Fill region (a DBox on both metals) with the vias from metal lower to the metal above."""
     name, size, space, below, above = VIAS[METALS.index(lower)]
-    margin = max(below, above)
-    columns = max(1, int((region.width() - 2 * margin + space) // (size + space)))
-    rows = max(1, int((region.height() - 2 * margin + space) // (size + space)))
-    if name in CROWDED_SPACE and min(columns, rows) > 3:
-        space = CROWDED_SPACE[name]
-        columns = max(1, int((region.width() - 2 * margin + space) // (size + space)))
-        rows = max(1, int((region.height() - 2 * margin + space) // (size + space)))
-    span_x = columns * size + (columns - 1) * space
-    span_y = rows * size + (rows - 1) * space
-    left = snap(region.center().x - span_x / 2)
-    bottom = snap(region.center().y - span_y / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * (size + space), bottom + j * (size + space)
-            box(cell, name, x, y, x + size, y + size)
+    return cut_array(cell, name, size, space, max(below, above), region, CROWDED_SPACE.get(name))
 
 
 def via_stack(cell, lower, upper, center, width, height):
@@ -312,7 +325,7 @@ def pcell(layout, name, params):
     return cell
 
 
-def mos_item(layout, name, model, nets, params):
+def mos_item(layout, name, model, nets, params, rf_drain=False):
     kind = "pmos" if model.endswith("pmos") else "nmos"
     device = pcell(layout, kind, {"w": size(params["w"]), "l": size(params["l"]), "ng": int(params["ng"])})
     cell = layout.create_cell(name)
@@ -337,14 +350,21 @@ def mos_item(layout, name, model, nets, params):
     box(cell, "Metal1", sources[0].left, -1.1, max(sources[-1].right, source_x + 0.2), -0.7)
     taps.append(tap(cell, "Metal1", nets["s"], source_x, -0.9))
 
-    # drain bar on Metal2
+    # drain bar on Metal2. A narrow drain has room for one Via1 only, so an RF
+    # drain is led out on Metal1 instead, above the gate bar.
     drain_x = activ.right + 1.0
-    for strip in drains:
-        x = strip.center().x
-        box(cell, "Metal1", x - 0.15, middle - 0.2, x + 0.15, middle + 0.2)
-        box(cell, "Via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
-    box(cell, "Metal2", drains[0].left - 0.1, middle - 0.2, drain_x + 0.2, middle + 0.2)
-    taps.append(tap(cell, "Metal2", nets["d"], drain_x, middle))
+    if rf_drain:
+        for strip in drains:
+            box(cell, "Metal1", strip.left, middle, strip.right, top + 1.10)
+        box(cell, "Metal1", drains[0].left, top + 0.70, drain_x + 0.2, top + 1.10)
+        taps.append((nets["d"], db.DPoint(drain_x, top + 0.90), DROP_WIDTH["other"]))
+    else:
+        for strip in drains:
+            x = strip.center().x
+            box(cell, "Metal1", x - 0.15, middle - 0.2, x + 0.15, middle + 0.2)
+            box(cell, "Via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+        box(cell, "Metal2", drains[0].left - 0.1, middle - 0.2, drain_x + 0.2, middle + 0.2)
+        taps.append(tap(cell, "Metal2", nets["d"], drain_x, middle))
     return Item(name, cell, taps, well=nets["b"] if kind == "pmos" else None)
 
 
@@ -590,20 +610,48 @@ def label_port(cell, net, spine):
 
 
 # ---------------------------------------------------------------------------
-# RF devices, with their terminals stacked up to Metal5
+# RF devices, every terminal led out on full via arrays
 # ---------------------------------------------------------------------------
-RF_METAL = "Metal5"
-RF_PAD   = 0.5
-WIRE     = {"Metal5": 0.5, "TopMetal1": 1.64}
+WIRE = {"Metal5": 0.5, "TopMetal1": 1.64}
+
+# contacts on GatPoly: size, space, space in an array of more than four by
+# four (Cnt.b1), GatPoly enclosure
+CONTACT = (0.16, 0.18, 0.20, 0.07)
+
+# side of the via stack on each RF terminal, um
+TAP_SIDE = {"base": 4.0, "gate": 2.75, "source": 4.0}
+
+BASE_STRAP  = 0.5    # Metal1 added along the base bar, on its side away from the emitter
+FIELD_DEPTH = 1.55   # the collector bar widened on Metal1 this far away from the emitter
+FIELD_GAP   = 1.5    # between the emitter's and the collector's Metal2
+DRAIN_PAD   = 1.8    # height of the PMOS drain pad
+RPPD_END    = 0.15   # rppd: from the middle of an end's contact to its side towards the body
+
+# The emitter's plate steps back by this much on each metal over the
+# collector, so that each edge fringes onto the emitter's own metal below
+# rather than onto the collector; the coupling budget between them is 3 fF.
+PLATE_STEP = 0.25
 
 
-def rf_tap(cell, lower, x, y):
-    via_stack(cell, lower, RF_METAL, db.DPoint(x, y), RF_PAD, RF_PAD)
-    return db.DPoint(x, y)
+def span(lower, upper):
+    """The metals from lower to upper."""
+    return METALS[METALS.index(lower):METALS.index(upper) + 1]
+
+
+def stack(cell, lower, upper, region):
+    """Region drawn on every metal from lower to upper, with full via arrays between."""
+    box(cell, lower, region.left, region.bottom, region.right, region.top)
+    via_stack(cell, lower, upper, region.center(), region.width(), region.height())
 
 
 def rf_npn(layout, name, params):
-    """npn13G2 mirrored so that its base bar is on top: (cell, pins e, b, c)."""
+    """npn13G2 mirrored so that its base bar is on top: (cell, pins, taps).
+
+    The emitter is stacked up to TopMetal1 over the whole device, over the
+    base bar as well, so the base bar is widened and led out past that plate
+    to a stack of its own. The collector bar is widened downwards onto a
+    Metal2 field. pins holds a point of each terminal and taps its extent.
+    """
     device = pcell(layout, "npn13G2", {"Nx": int(params["Nx"])})
     cell = layout.create_cell(name)
     flip = db.DTrans(db.DTrans.M0)
@@ -612,21 +660,43 @@ def rf_npn(layout, name, params):
     base = max(bars, key=lambda b: b.top)
     collector = min(bars, key=lambda b: b.bottom)
     emitter = shapes_of(device, "Metal2")[0].transformed(flip)
+    extent = device.dbbox().transformed(flip)
 
-    # base out at the top right, collector below, emitter to the left
-    x_b, y_b = base.right + 0.6, base.top + 0.8
-    path(cell, "Metal1", [(base.right - 0.2, base.center().y), (base.right - 0.2, y_b), (x_b, y_b)], 0.3)
-    x_c, y_c = collector.center().x, collector.bottom - 0.8
-    path(cell, "Metal1", [(x_c, collector.center().y), (x_c, y_c)], 0.3)
-    x_e, y_e = emitter.left - 1.5, emitter.center().y
-    box(cell, "Metal2", x_e, y_e - 0.25, emitter.left + 0.1, y_e + 0.25)
-    pins = {"b": rf_tap(cell, "Metal1", x_b, y_b), "c": rf_tap(cell, "Metal1", x_c, y_c),
-            "e": rf_tap(cell, "Metal2", x_e, y_e)}
-    return cell, pins
+    # emitter: Metal2 up over the base bar, then a plate up to TopMetal1 whose
+    # edge over the collector steps back on each metal
+    plate = db.DBox(emitter.left, emitter.bottom, emitter.right, base.top)
+    box(cell, "Metal2", plate.left, plate.bottom, plate.right, plate.top)
+    for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
+        level = db.DBox(plate.left, plate.bottom + PLATE_STEP, plate.right, extent.top)
+        box(cell, metal, level.left, level.bottom, level.right, level.top)
+        via_array(cell, METALS[METALS.index(metal) - 1], plate & level)
+        plate = level
+
+    # base: the bar widened and led past the plate to its stack
+    strap_top = base.top + BASE_STRAP
+    side = TAP_SIDE["base"]
+    middle = (base.bottom + strap_top) / 2
+    base_tap = db.DBox(plate.right + RF_SPACE, middle - side / 2, plate.right + RF_SPACE + side, middle + side / 2)
+    box(cell, "Metal1", base.left, base.bottom, base_tap.left, strap_top)
+    stack(cell, "Metal1", "TopMetal1", base_tap)
+
+    # collector: the bar widened downwards onto a Metal2 field
+    field = db.DBox(collector.left, collector.bottom - FIELD_DEPTH, collector.right, emitter.bottom - FIELD_GAP)
+    box(cell, "Metal1", collector.left, field.bottom, collector.right, collector.top)
+    box(cell, "Metal2", field.left, field.bottom, field.right, field.top)
+    via_array(cell, "Metal1", field)
+
+    pins = {"e": emitter.center(), "b": base_tap.center(), "c": db.DPoint(field.center().x, field.bottom)}
+    return cell, pins, {"e": plate, "b": base_tap, "c": field}
 
 
 def rf_pmos(layout, name, params):
-    """PMOS with its gate out at the lower right, drain on top, source and well tie to the left."""
+    """PMOS with its drain led up onto a pad, its source down onto a stack and its gate out at the lower right.
+
+    Returns (cell, pins, taps) as rf_npn does. The source strips cross the
+    gate bar on Metal1. The gate is contacted in a block of poly beyond the
+    activ, and its stack keeps OUT_CLEARANCE from the drain pad.
+    """
     device = pcell(layout, "pmos", {"w": size(params["w"]), "l": size(params["l"]), "ng": int(params["ng"])})
     cell = layout.create_cell(name)
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
@@ -636,32 +706,37 @@ def rf_pmos(layout, name, params):
     bottom, top, middle = activ.bottom, activ.top, activ.center().y
     sources, drains = strips[0::2], strips[1::2]
 
-    # gate bar below, its contact clear of the drain tap
-    gate_x = max(activ.right + 1.0, activ.center().x + OUT_CLEARANCE)
-    box(cell, "GatPoly", fingers[0].left, bottom - 0.50, gate_x + 0.3, bottom - 0.10)
-    box(cell, "Cont", gate_x - 0.08, bottom - 0.38, gate_x + 0.08, bottom - 0.22)
-    box(cell, "Metal1", gate_x - 0.2, bottom - 0.50, gate_x + 0.2, bottom - 0.10)
-
-    # drain bar above
+    # drain strips up onto a pad
+    pad = db.DBox(activ.left - 0.5, top + 0.25, activ.right + 0.5, top + 0.25 + DRAIN_PAD)
     for strip in drains:
-        box(cell, "Metal1", strip.left, top - 0.05, strip.right, top + 0.40)
-    box(cell, "Metal1", drains[0].left, top + 0.40, drains[-1].right, top + 0.90)
+        box(cell, "Metal1", strip.left, top - 0.05, strip.right, pad.bottom)
+    stack(cell, "Metal1", "Metal2", pad)
 
-    # source bar on Metal2, led to the well tie
-    source_x = activ.left - 1.7
+    # gate bar below, contacted in a block beyond the activ
+    contacts = db.DBox(activ.right + 0.25, bottom - 1.10, activ.right + 2.45, bottom - 0.10)
+    box(cell, "GatPoly", fingers[0].left, bottom - 0.50, contacts.right, bottom - 0.10)
+    box(cell, "GatPoly", contacts.left, contacts.bottom, contacts.right, contacts.top)
+    width, space, crowded, enclosure = CONTACT
+    cut_array(cell, "Cont", width, space, enclosure, contacts, crowded, limit=4)
+    side = TAP_SIDE["gate"]
+    gate_tap = db.DBox(pad.right + OUT_CLEARANCE, contacts.top - side, pad.right + OUT_CLEARANCE + side, contacts.top)
+    box(cell, "Metal1", contacts.left, contacts.bottom, gate_tap.left, contacts.top)
+    stack(cell, "Metal1", "TopMetal1", gate_tap)
+
+    # source strips down across the gate bar onto a stack, the well tie joined on Metal1
+    tie_x = activ.left - 1.7
+    side = TAP_SIDE["source"]
+    source_tap = db.DBox(tie_x - 0.5, bottom - 0.7 - side, sources[-1].right, bottom - 0.7)
     for strip in sources:
-        x = strip.center().x
-        box(cell, "Metal1", x - 0.15, middle - 0.2, x + 0.15, middle + 0.2)
-        box(cell, "Via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
-    box(cell, "Metal2", source_x, middle - 0.25, sources[-1].right + 0.1, middle + 0.25)
+        box(cell, "Metal1", strip.left, source_tap.top, strip.right, bottom + 0.05)
+    box(cell, "Metal1", tie_x - 0.42, source_tap.top, tie_x + 0.42, middle)
+    stack(cell, "Metal1", "TopMetal1", source_tap)
     tie = pcell(layout, "ntap1", {"w": "1u", "l": "1u"})
-    cell.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(source_x - 0.5, middle - 0.5))))
-    box(cell, "NWell", source_x - 0.74, bottom - 0.31, activ.right + 0.31, top + 0.31)
+    cell.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(tie_x - 0.5, middle - 0.5))))
+    box(cell, "NWell", tie_x - 0.74, bottom - 0.31, activ.right + 0.31, top + 0.31)
 
-    pins = {"g": rf_tap(cell, "Metal1", gate_x, bottom - 0.3),
-            "d": rf_tap(cell, "Metal1", activ.center().x, top + 0.65),
-            "s": rf_tap(cell, "Metal1", source_x, middle)}
-    return cell, pins
+    pins = {"d": db.DPoint(pad.center().x, pad.top), "g": gate_tap.center(), "s": source_tap.center()}
+    return cell, pins, {"d": pad, "g": gate_tap, "s": source_tap}
 
 
 class Mim:
@@ -686,9 +761,14 @@ class Mim:
 
 
 class Resistor:
-    """rppd in a cell of its own, the end on anchor_net at the origin and the body along +x."""
+    """rppd in a cell of its own, the end on anchor_net at the origin and the body along +x.
 
-    def __init__(self, layout, device, anchor_net, rf_nets):
+    An end whose net taps names is stacked from Metal1 up to the metal taps
+    gives, on a square pad of the side it gives, laid outwards from the end;
+    the other end gets a bias tap.
+    """
+
+    def __init__(self, layout, device, anchor_net, taps):
         self.name, _, _, nets, params = device
         device_cell = pcell(layout, "rppd", {"w": size(params["w"]), "l": size(params["l"]), "b": int(params["b"])})
         ends = dict(zip(("1", "2"), sorted(shapes_of(device_cell, "Metal1"), key=lambda b: b.bottom)))
@@ -702,20 +782,30 @@ class Resistor:
         self.net, self.far_net = nets[near], nets[far]
         end = place * ends[far].center()
         self.end = db.DPoint(snap(end.x), snap(end.y))
-        rf_tap(self.cell, "Metal1", 0.0, 0.0)
-        if self.far_net in rf_nets:
-            rf_tap(self.cell, "Metal1", self.end.x, self.end.y)
-            self.far_tap = None
-        else:
-            self.far_tap = tap(self.cell, "Metal1", self.far_net, self.end.x, self.end.y)
+
+        self.pads = {}
+        for net, point, outward in ((self.net, db.DPoint(0.0, 0.0), -1), (self.far_net, self.end, 1)):
+            if net not in taps:
+                continue
+            upper, side = taps[net]
+            inner, outer = point.x - outward * RPPD_END, point.x - outward * RPPD_END + outward * side
+            pad = db.DBox(min(inner, outer), point.y - side / 2, max(inner, outer), point.y + side / 2)
+            stack(self.cell, "Metal1", upper, pad)
+            self.pads[net] = (upper, pad)
+        self.far_tap = None if self.far_net in taps else tap(self.cell, "Metal1", self.far_net, self.end.x, self.end.y)
 
     def place(self, top, anchor, direction):
         """Anchor end at anchor, body towards direction; returns the far end."""
-        turn = {"right": db.DTrans.R0, "left": db.DTrans.R180, "down": db.DTrans.R270}[direction]
+        turn = {"right": db.DTrans.R0, "up": db.DTrans.R90, "left": db.DTrans.R180, "down": db.DTrans.R270}[direction]
         self.trans = db.DTrans(db.DVector(anchor.x, anchor.y)) * turn
         top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
         self.box = self.cell.dbbox().transformed(self.trans)
         return self.trans * self.end
+
+    def pad(self, net):
+        """(upper metal, placed pad) of the end on net."""
+        upper, pad = self.pads[net]
+        return upper, pad.transformed(self.trans)
 
 
 # ---------------------------------------------------------------------------
@@ -729,6 +819,13 @@ RF_SPACE       = 2.0
 OUT_CLEARANCE  = 5.0
 PARALLEL_REACH = 5.0
 PARALLEL_RUN   = 40.0
+EMITTER_STRAP  = 6.0
+OUT_STRAP      = 3.0
+S_LINK         = 3.0
+PULL_UP_LINK   = 0.6
+
+# side of the pad on a resistor's RF end, by the role of its net
+RESISTOR_TAP = {"rf_out": 2.0, "g": 2.75, "b": 2.5, "s": 3.0, "sp": 2.5}
 
 
 class Board:
@@ -753,22 +850,20 @@ class Board:
             self.shape(net, metal, db.DBox(min(x0, x1) - half, min(y0, y1) - half,
                                            max(x0, x1) + half, max(y0, y1) + half))
 
-    def join(self, net, point, lower, upper, size=None):
-        """Vias between metals lower and upper at point."""
+    def join(self, net, point, lower, upper, size):
+        """A square stack of side size between metals lower and upper at point."""
         if lower == upper:
             return
         lower, upper = sorted((lower, upper), key=METALS.index)
-        size = size or (WIRE["TopMetal1"] if upper == "TopMetal1" else RF_PAD)
         via_stack(self.top, lower, upper, point, size, size)
-        for metal in METALS[METALS.index(lower):METALS.index(upper) + 1]:
+        for metal in span(lower, upper):
             if metal in WIRE:
                 half = max(size, METAL_WIDTH[metal]) / 2
                 self.rf.append((net, metal, db.DBox(point.x - half, point.y - half, point.x + half, point.y + half)))
 
-    def pin(self, net, point):
-        """A device terminal stacked up to Metal5 at point, labelled on its Metal3."""
-        half = RF_PAD / 2
-        self.rf.append((net, RF_METAL, db.DBox(point.x - half, point.y - half, point.x + half, point.y + half)))
+    def pin(self, net, point, pads=()):
+        """A device terminal at point, labelled there, and the (metal, DBox) pads of its tap."""
+        self.rf += [(net, metal, pad) for metal, pad in pads]
         self.labels.append((net, point))
 
     def attach(self, mim, net, side, position, width=None, reach=ATTACH):
@@ -790,12 +885,6 @@ class Board:
             stub = db.DBox(position - half, end.y, position + half, plate.bottom + 1.0)
         self.shape(net, metal, stub)
         return end, metal
-
-    def connect(self, net, metal, points, start_metal, end_metal):
-        """A wire on metal along points, with vias to the metals of its two ends."""
-        self.join(net, db.DPoint(*points[0]), start_metal, metal)
-        self.wire(net, metal, points)
-        self.join(net, db.DPoint(*points[-1]), metal, end_metal)
 
     def port(self, net, point, metal, size):
         self.ports.append((net, point, metal, size))
@@ -902,9 +991,11 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
     """Place and wire the RF devices at the transformer's pins.
 
     Q1 sits below LC with M1 under it, the caps on e in a column to the left
-    under LA and the caps on s in a column to the right under LB, so every
-    RF net is a short run between neighbours. Returns the taps for the core's
-    channel, the taps run straight across to their spines, and Q1's ring.
+    under LA and the caps on s in a column to the right under LB, the shunt
+    caps of b beside the first of them, so every RF net is a short run
+    between neighbours, on TopMetal1 where it runs further than a device.
+    Returns the taps for the core's channel, the taps run straight across to
+    their spines, and Q1's ring.
     """
     top = board.top
     la, lc, lb = (pins[name][1] for name in ("LA", "LC", "LB"))
@@ -923,20 +1014,20 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
     for mim in shunts:
         if b not in mim.metal or mim.other(b) != "vss":
             raise ValueError(f"lna24 layout: no place for {mim.name}, a shunt cap other than from b to vss")
-    q1_cell, q1_pins = rf_npn(layout, roles.q1[0], roles.q1[4])
-    m1_cell, m1_pins = rf_pmos(layout, roles.m1[0], roles.m1[4])
+    q1_cell, q1_pins, q1_taps = rf_npn(layout, roles.q1[0], roles.q1[4])
+    m1_cell, m1_pins, m1_taps = rf_pmos(layout, roles.m1[0], roles.m1[4])
 
-    # Q1 and its ring below LC, the shunt caps of b above it
+    # Q1 and its ring below LC
     q1_box = q1_cell.dbbox()
     margin = RING_CLEARANCE + RING_WIDTH
-    middle = q1_box.height() + 2 * margin + sum(mim.outline.height() + ATTACH + 1.0 for mim in shunts)
     ceiling = la.bottom - LEAD_GAP - lead_reach
-    y_t = ceiling - max(e_mims[0].outline.height(), s_mims[0].outline.height(), middle)
+    y_t = ceiling - max(e_mims[0].outline.height(), s_mims[0].outline.height(), q1_box.height() + 2 * margin)
     q1_shift = db.DVector(snap(lc.right - 1.5 + margin - q1_box.left), snap(y_t + margin - q1_box.bottom))
     top.insert(db.DCellInstArray(q1_cell.cell_index(), db.DTrans(q1_shift)))
     ring = guard_ring(top, q1_box.moved(q1_shift))
     board.extent += ring
     q1 = {name: point + q1_shift for name, point in q1_pins.items()}
+    q1_taps = {name: tap_box.moved(q1_shift) for name, tap_box in q1_taps.items()}
 
     # M1 below, drain under the collector
     y_b = y_t - ROW_GAP_RF
@@ -946,32 +1037,45 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
     m1_box = m1_box.moved(m1_shift)
     board.extent += m1_box
     m1 = {name: point + m1_shift for name, point in m1_pins.items()}
-    for net, point in ((e, q1["e"]), (b, q1["b"]), (out, q1["c"]), (g, m1["g"]), (sp, m1["s"]), (out, m1["d"])):
-        board.pin(net, point)
+    m1_taps = {name: tap_box.moved(m1_shift) for name, tap_box in m1_taps.items()}
 
-    # pull-up of g below the gate, in a well of its own
-    pull_ups = []
-    y_pull = min(m1_box.bottom, m1["g"].y - 1.5) - WELL_GAP
-    x_pull = m1["g"].x + 3.0
+    # device pins, with the pads of their taps
+    board.pin(e, q1["e"], [(metal, q1_taps["e"]) for metal in span("Metal3", "TopMetal1")])
+    board.pin(b, q1["b"], [(metal, q1_taps["b"]) for metal in span("Metal1", "TopMetal1")])
+    board.pin(g, m1["g"], [(metal, m1_taps["g"]) for metal in span("Metal1", "TopMetal1")])
+    board.pin(sp, m1["s"], [(metal, m1_taps["s"]) for metal in span("Metal1", "TopMetal1")])
+    board.rf += [(out, metal, m1_taps["d"]) for metal in span("Metal1", "Metal2")]
+
+    # pull-ups of g in a row below the gate's stack, each in a well of its own
+    gate = m1_taps["g"]
+    pull_ups, drains = [], []
+    x_pull, y_pull = gate.center().x, gate.bottom - WELL_GAP
     for device in roles.pull_ups:
-        item = make_item(layout, device)
+        name, _, model, nets, params = device
+        item = mos_item(layout, name, model, nets, params, rf_drain=True)
         drain = next(point for net, point, _ in item.taps if net == g)
         extent = item.cell.dbbox()
         place_item(top, item, x_pull - (drain.x - extent.left), y_pull - extent.height())
-        tie = tie_item(layout, f"{device[0]}_TIE", "ntap1", item.well)
+        tie = tie_item(layout, f"{name}_TIE", "ntap1", item.well)
         place_item(top, tie, item.box.left - ITEM_GAP - tie.cell.dbbox().width(), item.box.bottom)
         draw_wells(top, [tie, item])
         for net, point, tap_width in item.placed_taps() + tie.placed_taps():
             if net == g:
-                board.join(g, point, "Metal3", RF_METAL)
-                board.wire(g, RF_METAL, [(point.x, point.y), (point.x, m1["g"].y)])
-                board.labels.append((g, point))
+                drains.append(point)
             else:
                 channel_taps.append((net, point, tap_width))
         board.extent += item.box
         board.extent += tie.box
         pull_ups.append(item)
         x_pull = item.box.right + 2 * WELL_GAP
+
+    # their drains up to the gate's stack on Metal1
+    half = PULL_UP_LINK / 2
+    if drains:
+        board.shape(g, "Metal1", db.DBox(gate.center().x - half, gate.bottom - 2 * half,
+                                         drains[-1].x + half, gate.bottom))
+    for point in drains:
+        board.shape(g, "Metal1", db.DBox(point.x - half, point.y - half, point.x + half, gate.bottom))
 
     # columns of caps beside them, a small cap centred on the pin it serves
     pull_right = max((item.box.right for item in pull_ups), default=m1_box.right)
@@ -985,78 +1089,81 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
         board.extent += first.outline
         board.extent += second.outline
 
-    # e: LA down the right of the e column, to each cap on e and the emitter
-    trunk_x = la.center().x
-    first = e_mims[0]
-    y_emit = clamp(q1["e"].y, usable(first, e, "right", stub / 2))
-    end, metal = board.attach(first, e, "right", y_emit, stub)
-    if metal == RF_METAL:
-        board.wire(e, RF_METAL, [(end.x, y_emit), (trunk_x, y_emit)])
-    board.connect(e, RF_METAL, [(q1["e"].x, q1["e"].y), (q1["e"].x - 1.0, q1["e"].y), (q1["e"].x - 1.0, y_emit),
-                                (trunk_x, y_emit)], RF_METAL, "TopMetal1")
-    second = e_mims[1]
-    end, metal = board.attach(second, e, "top", second.outline.right - 3.0, stub)
-    board.join(e, end, metal, "TopMetal1")
-    board.wire(e, "TopMetal1", [(end.x, end.y), (trunk_x, end.y)], 2.0)
-    board.lead(e, pins["LA"], end.y - 1.0, width)
+    # e: the emitter's plate across to the LA lead, which comes down over a
+    # Metal5 bridge between the bottom plates of both caps on e
+    first, second = e_mims
+    plate = q1_taps["e"]
+    lead_bottom = second.plate["TopMetal1"].top + RF_SPACE
+    bridge = db.DBox(first.outline.right - 1.0, second.outline.top - 1.0, la.right, plate.top)
+    board.shape(e, "TopMetal1", db.DBox(la.center().x, plate.bottom, plate.left + 1.0,
+                                        max(plate.top, plate.bottom + EMITTER_STRAP)))
+    board.shape(e, "Metal5", bridge)
+    board.lead(e, pins["LA"], lead_bottom, width)
+    via_array(top, "Metal5", db.DBox(la.left, lead_bottom, la.right, bridge.top))
 
-    # rf_in at the port, sp from the source of M1
+    # rf_in at the port, sp from the source's stack into its cap's top plate
     other = first.other(e)
     end, metal = board.attach(first, other, "left", first.outline.center().y)
     board.port(other, end, metal, WIRE[metal])
     board.landings[other] = (end, metal)
-    y_sp = clamp(min(m1["s"].y, second.outline.top - 4.0), usable(second, sp, "right", stub / 2))
-    end, metal = board.attach(second, sp, "right", y_sp, stub)
-    board.connect(sp, RF_METAL, [(m1["s"].x, m1["s"].y), (end.x + 1.0, m1["s"].y), (end.x + 1.0, y_sp),
-                                 (end.x, y_sp)], RF_METAL, metal)
+    source = m1_taps["s"]
+    board.shape(sp, "TopMetal1", db.DBox(second.plate["TopMetal1"].right - 1.0, source.bottom,
+                                         source.left + 1.0, source.top))
 
-    # s: LB down onto the first cap on s, and down the left of the s column
+    # s: LB down onto the first cap on s, a Metal5 bridge down to the second
     first, second = s_mims
     x_lead = clamp(lb.center().x, usable(first, s, "top", min(width, first.outline.width() - 1.2) / 2))
     end, metal = board.attach(first, s, "top", x_lead, min(width, first.outline.width() - 1.2), lead_reach)
     board.join(s, end, metal, "TopMetal1", width)
     board.lead(s, pins["LB"], end.y - width / 2, width)
     board.wire(s, "TopMetal1", [(lb.center().x, end.y), (end.x, end.y)], width)
-    x_link = clamp(x_s + 3.0, usable(first, s, "bottom", stub / 2))
-    start, start_metal = board.attach(first, s, "bottom", x_link, stub)
-    end, end_metal = board.attach(second, s, "top", x_link, stub)
-    board.connect(s, "TopMetal1", [(start.x, start.y), (end.x, end.y)], start_metal, end_metal)
+    x_link = clamp(x_s + 3.0, usable(first, s, "bottom", S_LINK / 2))
+    board.shape(s, "Metal5", db.DBox(x_link - S_LINK / 2, second.outline.top - 1.0,
+                                     x_link + S_LINK / 2, first.outline.bottom + 1.0))
 
-    # b and g across to their caps
-    for net, pin, mim in ((b, q1["b"], first), (g, m1["g"], second)):
-        y_pin = clamp(pin.y, usable(mim, net, "left", stub / 2))
-        end, metal = board.attach(mim, net, "left", y_pin, stub)
-        board.connect(net, RF_METAL, [(pin.x, pin.y), (end.x - 1.0, pin.y), (end.x - 1.0, y_pin), (end.x, y_pin)],
-                      RF_METAL, metal)
+    # b and g across on TopMetal1 into their caps' top plates
+    base = q1_taps["b"]
+    board.shape(b, "TopMetal1", db.DBox(base.left, base.bottom, first.plate["TopMetal1"].left + 1.0, base.top))
+    board.shape(g, "TopMetal1", db.DBox(gate.left, gate.bottom, second.plate["TopMetal1"].left + 1.0, gate.top))
 
-    # shunt caps of b stacked above Q1, their vss plates on the strap
-    bottom = ring.top + ATTACH + 1.0
+    # shunt caps of b in a row beside the first cap on s, top plate to top plate,
+    # each bottom plate run straight across to vss
+    previous = first
     for mim in shunts:
-        mim.place(top, min(lc.right + 1.0, lb.left - 3.0 - mim.outline.width()), bottom)
+        mim.place(top, previous.outline.right + RF_SPACE, previous.outline.center().y - mim.outline.height() / 2)
         board.extent += mim.outline
-        x_pin = clamp(q1["b"].x, usable(mim, b, "bottom", stub / 2))
-        end, metal = board.attach(mim, b, "bottom", x_pin, stub)
-        board.connect(b, RF_METAL, [(end.x, end.y), (end.x, q1["b"].y), (q1["b"].x, q1["b"].y)], metal, RF_METAL)
-        end, metal = board.attach(mim, "vss", "left", mim.outline.center().y, 2.0,
-                                  max(ATTACH + 1.0, mim.outline.left - lc.center().x))
-        via_stack(top, metal, "TopMetal2", end, 2.0, 2.0)
-        bottom = mim.outline.top + ATTACH + 1.0
+        plates = previous.plate["TopMetal1"], mim.plate["TopMetal1"]
+        board.shape(b, "TopMetal1", db.DBox(plates[0].right - 1.0, base.bottom, plates[1].left + 1.0, base.top))
+        end, metal = board.attach(mim, "vss", "right", mim.outline.center().y, 2.0, ATTACH + 1.0)
+        via_stack(top, "Metal3", metal, end, 2.0, 2.0)
+        direct_taps.append(("vss", end, TRACK_WIDTH["supply"]))
+        previous = mim
 
-    # rf_out between Q1 and M1, its port on the collector's tap
-    board.wire(out, RF_METAL, [(q1["c"].x, q1["c"].y), (m1["d"].x, m1["d"].y)])
-    board.port(out, q1["c"], "Metal3", RF_PAD)
+    # rf_out from the collector's field down onto the drain pad, the port on a Metal3 landing halfway
+    strap = db.DBox(q1["c"].x - OUT_STRAP / 2, m1["d"].y - 0.5, q1["c"].x + OUT_STRAP / 2, q1["c"].y + 0.5)
+    board.shape(out, "Metal2", strap)
+    landing = db.DBox(strap.left, strap.center().y - OUT_STRAP / 2, strap.right, strap.center().y + OUT_STRAP / 2)
+    board.shape(out, "Metal3", landing)
+    via_array(top, "Metal2", landing)
+    board.port(out, landing.center(), "Metal3", OUT_STRAP)
+    board.pin(out, landing.center())
 
-    # resistors, each hung from its RF net
+    # resistors, each hung from its RF net by the pad on its end: the pad of
+    # an end on rf_out or sp overlaps the strap or stack by 0.5, that on b
+    # takes a Metal2 link from the base's stack, that on s a stub of its cap
     y_gap = y_t - 2.5
-    x_hang = min((la.right + lc.left) / 2, m1["s"].x - 4.0)
-    y_s = min(second.outline.bottom + 3.0, second.outline.top - 6.0)
+    reach = {net: RESISTOR_TAP[role] - RPPD_END for net, role in ((out, "rf_out"), (b, "b"), (s, "s"), (sp, "sp"))}
     sites = {
-        (out, g):    (db.DPoint(q1["c"].x + 2.5, y_gap), "right", (q1["c"].x, y_gap)),
-        (out, None): (db.DPoint(q1["c"].x - 2.5, y_gap), "left", (q1["c"].x, y_gap)),
-        (b, None):   (db.DPoint(first.outline.right + ATTACH, first.outline.center().y), "right", None),
-        (s, None):   (db.DPoint(second.outline.right + ATTACH, y_s), "right", None),
-        (sp, None):  (db.DPoint(x_hang, m1["s"].y), "down", None),
+        (out, g):    (db.DPoint(strap.right - 0.5 + reach[out], y_gap), "right", None),
+        (out, None): (db.DPoint(strap.left + 0.5 - reach[out], y_gap), "left", None),
+        (b, None):   (db.DPoint(ring.right + 0.5 + RESISTOR_TAP["b"] / 2,
+                                base.center().y + reach[b] - RESISTOR_TAP["b"] / 2), "up", None),
+        (s, None):   (db.DPoint(second.outline.right + 0.5 + reach[s],
+                                min(second.outline.bottom + 3.0, second.outline.top - 6.0)), "right", second),
+        (sp, None):  (db.DPoint(source.center().x, source.bottom + 0.5 - reach[sp]), "down", None),
     }
+    taps = {out: ("Metal2", RESISTOR_TAP["rf_out"]), g: ("TopMetal1", RESISTOR_TAP["g"]),
+            b: ("Metal2", RESISTOR_TAP["b"]), s: ("Metal5", RESISTOR_TAP["s"]), sp: ("Metal1", RESISTOR_TAP["sp"])}
     used = set()
     for device in roles.resistors:
         nets = set(device[3][pin] for pin in ("1", "2"))
@@ -1065,33 +1172,38 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
         if key is None:
             raise ValueError(f"lna24 layout: no place for {device[0]} between {' and '.join(sorted(nets))}")
         used.add(key)
-        anchor, direction, lead = sites[key]
-        resistor = Resistor(layout, device, key[0], roles.rf_nets)
-        if key in ((b, None), (s, None)):
-            _, metal = board.attach(first if key[0] == b else second, key[0], "right", anchor.y, stub)
-            board.join(key[0], anchor, RF_METAL, metal)
+        anchor, direction, mim = sites[key]
+        resistor = Resistor(layout, device, key[0], {net: taps[net] for net in nets if net in taps})
         far = resistor.place(top, anchor, direction)
         board.extent += resistor.box
-        board.pin(key[0], anchor)
-        if lead:
-            board.wire(key[0], RF_METAL, [lead, (anchor.x, anchor.y)])
+        for net in resistor.pads:
+            upper, pad = resistor.pad(net)
+            metals = span("Metal1", upper)
+            if "Metal3" in metals:
+                board.pin(net, pad.center(), [(metal, pad) for metal in metals])
+            else:
+                board.rf += [(net, metal, pad) for metal in metals]
+        if mim is not None:
+            _, pad = resistor.pad(key[0])
+            board.attach(mim, key[0], "right", anchor.y, pad.height(), pad.left + 1.0 - mim.outline.right)
+        if key == (b, None):
+            _, pad = resistor.pad(b)
+            board.shape(b, "Metal2", db.DBox(base.right - 0.5, pad.bottom, pad.left + 0.5, pad.top))
         if resistor.far_tap is not None:
-            taps = direct_taps if direction == "right" and key[0] != out else channel_taps
-            taps.append((resistor.far_net, far, resistor.far_tap[2]))
+            taps_of = direct_taps if direction in ("right", "up") and key[0] != out else channel_taps
+            taps_of.append((resistor.far_net, far, resistor.far_tap[2]))
             continue
         if resistor.far_net != g:
             raise ValueError(f"lna24 layout: no route from {device[0]} to {resistor.far_net}")
 
-        # far end of the feedback resistor back to the gate cap
-        board.pin(g, far)
-        if far.x >= second.outline.right + ATTACH:
-            end, metal = board.attach(second, g, "right", usable(second, g, "right", stub / 2)[1], stub)
-            board.connect(g, RF_METAL, [(far.x, far.y), (far.x, end.y), (end.x, end.y)], RF_METAL, metal)
-        elif far.x >= x_link + 4.0:
-            end, metal = board.attach(second, g, "top", min(far.x, usable(second, g, "top", stub / 2)[1]), stub)
-            board.connect(g, RF_METAL, [(far.x, far.y), (far.x, end.y), (end.x, end.y)], RF_METAL, metal)
+        # far end of the feedback resistor back along its underside into the gate cap's top
+        _, pad = resistor.pad(g)
+        if far.x >= x_link + 4.0:
+            x_top = min(far.x, usable(second, g, "top", stub / 2)[1])
+            end, _ = board.attach(second, g, "top", x_top, stub, pad.bottom - second.outline.top)
+            board.wire(g, "TopMetal1", [(pad.right - stub / 2, end.y), (end.x, end.y)])
         else:
-            board.wire(g, RF_METAL, [(far.x, far.y), (far.x, m1["g"].y)])
+            board.wire(g, "TopMetal1", [(far.x, far.y), (far.x, m1["g"].y)])
     return channel_taps, direct_taps, ring
 
 
@@ -1148,7 +1260,7 @@ def build(table):
     box(top, "TopMetal2", lc.left, vss_point.y - 1.0, lc.right, lc.bottom + 0.5)
     via_stack(top, lc_metal, "TopMetal2", db.DPoint(lc.center().x, lc.bottom - width / 2), width, width)
     ring_tie = db.DPoint(ring.left + RING_WIDTH / 2 if not frame.is_mirror() else ring.right - RING_WIDTH / 2,
-                         ring.top - 1.0)
+                         ring.bottom + 1.0)
     via_stack(top, "Metal1", "TopMetal2", ring_tie, 2.0, 2.0)
     via_stack(top, "Metal3", "TopMetal2", vss_point, 2.0, 2.0)
     channel_taps.append(("vss", vss_point, TRACK_WIDTH["supply"]))
