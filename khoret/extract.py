@@ -507,6 +507,47 @@ def cut_routes(style):
     return found
 
 
+# Magic's poly contact resistance in each style against typ, from the kit's
+# rules (pc 15, 20 and 8 ohm a cut); the rppd model holds its heads' contact
+# resistance in its end resistance rz, so these are not wiring
+HEAD_CONTACT = {"typ": 1.0, "hrhc": 20 / 15, "lrlc": 8 / 15}
+HEAD_TOLERANCE = 0.03
+
+
+def drop_head_contacts(styles):
+    """Each rppd end's own poly contact taken out of the wiring, in every style.
+
+    An end qualifies when it meets exactly one resistor, the same in every
+    style, which scales with the styles as a poly contact does. Returns the
+    renamed ends {old node: new node}.
+    """
+    first = styles["typ"]
+    merged = {}
+    for device in first.devices:
+        if device.model.lower() != "rppd":
+            continue
+        for end in device.nodes[:2]:
+            found = {}
+            for name, style in styles.items():
+                touching = [(a, b, ohm) for a, b, ohm in style.resistors if end in (a, b) and a != b]
+                found[name] = touching
+            if any(len(touching) != 1 for touching in found.values()):
+                continue
+            other = {b if a == end else a for touching in found.values() for a, b, _ in touching}
+            if len(other) != 1:
+                continue
+            base = found["typ"][0][2]
+            if base <= 0 or any(abs(found[name][0][2] / base / ratio - 1) > HEAD_TOLERANCE
+                                for name, ratio in HEAD_CONTACT.items()):
+                continue
+            merged[end] = other.pop()
+    for style in styles.values():
+        style.resistors = [(a, b, ohm) for a, b, ohm in style.resistors if a not in merged and b not in merged]
+        style.devices = [Device(device.name, [merged.get(node, node) for node in device.nodes], device.model,
+                                device.parameters) for device in style.devices]
+    return merged
+
+
 def join(styles, windings, record, schematic_path):
     """Lines of the extracted lna24: devices once, then each style's wiring R and C under .if on via_cut."""
     ports, schematic = flatten(read_subcircuits(schematic_path))
@@ -520,6 +561,7 @@ def join(styles, windings, record, schematic_path):
                 style.stubs != first.stubs:
             raise ExtractionError(f"the {name} extraction holds other devices or terminals than the typ one")
 
+    heads = drop_head_contacts(styles)
     cut = cut_routes(first)
     if cut:
         raise ExtractionError("nets without a label reach devices, so a route is cut or a label is lost: " +
@@ -580,7 +622,7 @@ def join(styles, windings, record, schematic_path):
               in enumerate(style_cards(capacitors, 0.0))]
     lines += ["", "* winding capacitance of the windings copy"]
     lines += [f"{card} {a} {b} {base:.6g} {scale}" for (card, a, b), base, scale in style_cards(turns, 0.0)]
-    return lines, islands, floating
+    return lines, islands, floating, heads
 
 
 def style_cards(elements, absent):
@@ -609,7 +651,7 @@ def write_extracted(magic=MAGIC, record_path=RECORD, schematic_path=SCHEMATIC, o
         folder = Path(magic) / name
         styles[name] = read_style(folder, name, record, resistance)
         windings[name] = read_magic(folder / "lna24_windings.spice")
-    lines, islands, floating = join(styles, windings, record, schematic_path)
+    lines, islands, floating, heads = join(styles, windings, record, schematic_path)
 
     banner = [
         "* " + "-" * 75,
@@ -622,6 +664,8 @@ def write_extracted(magic=MAGIC, record_path=RECORD, schematic_path=SCHEMATIC, o
         "* gives the value in the corner's style, chosen by via_cut: " +
         ", ".join(f"{name} at {ohm} ohm" for name, ohm in STYLES.items()) + ".",
         "* A via_cut of no style makes every scale undefined, and ngspice stops.",
+        f"* The poly contact of {len(heads)} rppd ends is left out of the wiring, because the",
+        "* kit's rppd model holds its end resistance.",
     ]
     if not resistance:
         banner.append("* Capacitance only: the wiring resistance is left out, for comparison.")
@@ -859,16 +903,40 @@ def start_nodes(netlist, net):
     return sorted({node for name, _, _, node in found if name in m1 and base_net(node) == net})
 
 
-def series_resistance(netlist, net):
-    """Greatest resistance from a device pin of the net to any other terminal or port on it, with the far node."""
+def route_ends(netlist, net, starts):
+    """Far ends of the RF route of a net, and its feed ends apart.
+
+    The route reaches MIM plates, the transformer, the HBTs, M1 and the
+    port. Resistor ends and other transistors feed DC or hold the net off,
+    and their wiring adds to kilohms or to an off device.
+    """
+    m1 = {name for name, model, _, node in terminals(netlist) if model == "sg13_lv_pmos" and base_net(node) == "rf_out"}
+    route, feeds = set(), set()
+    for name, model, _, node in terminals(netlist):
+        if base_net(node) != net or node in starts:
+            continue
+        if model in ("cap_cmim", "inductor3", "npn13g2") or name in m1:
+            route.add(node)
+        else:
+            feeds.add(node)
+    if net in PORTS and net not in starts:
+        route.add(net)
+    return route, feeds - route
+
+
+def series_resistance(netlist, net, feeds=False):
+    """Greatest resistance from a device pin of the net to the far ends of its route, with the far node.
+
+    With feeds, to the ends that feed it instead.
+    """
     starts = start_nodes(netlist, net)
     if not starts:
         raise ExtractionError(f"no device pin to start the series resistance of {net} from")
-    ends = {node for *_, node in terminals(netlist) if base_net(node) == net} - set(starts)
-    if net in PORTS:
-        ends.add(net)
-    ends -= set(starts)
+    route, feed = route_ends(netlist, net, set(starts))
+    ends = feed if feeds else route
     if not ends:
+        if feeds:
+            return 0.0, None
         raise ExtractionError(f"{net} has no terminal besides its start")
     resistors = [(a, b, ohm) for name, a, b, ohm in netlist.resistors
                  if not name.lower().startswith("rfloat") and base_net(a) == net and base_net(b) == net]

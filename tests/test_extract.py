@@ -85,6 +85,24 @@ def test_join_cards_at_the_drawn_terminals(tmp_path):
     assert ["X0", "rf_in__t0", "xcore_e__t0", "cap_cmim", "l=34u", "w=34u"] in lines
 
 
+def test_join_leaves_out_the_head_contact_of_a_resistor(tmp_path):
+    lines = cards(joined(tmp_path))
+    # Rb's head on xcore_b__t1 met only its 15 ohm poly contact, so it sits on xcore_b__n1
+    assert ["X2", "xcore_b__n1", "vbn", "vss", "rppd", "l=20u", "w=0.5u"] in lines
+    assert not any("xcore_b__t1" in line for line in lines)
+    assert any(line[:3] == ["Rw2", "xcore_b", "xcore_b__n1"] for line in lines)
+
+
+def test_join_keeps_a_resistor_end_that_scales_as_metal(tmp_path):
+    folder = case_copy(tmp_path)
+    for style, ohm in (("typ", "15"), ("hrhc", "30"), ("lrlc", "7.5")):
+        path = folder / style / "lna24_wiring.res.ext"
+        text = re.sub(r'"xcore_b.n1" "xcore_b.t1" \S+', f'"xcore_b.n1" "xcore_b.t1" {ohm}', path.read_text())
+        path.write_text(text)
+    lines = cards(joined(tmp_path, magic=folder))
+    assert ["X2", "xcore_b__t1", "vbn", "vss", "rppd", "l=20u", "w=0.5u"] in lines
+
+
 def test_join_takes_the_drawn_emitter_count(tmp_path):
     record = json.loads((CASES / "record.json").read_text())
     record["stubs"][0]["nx"] = 4
@@ -363,7 +381,7 @@ def test_series_resistance_of_the_case(tmp_path):
     found = {net: extract.series_resistance(netlist, net) for net in CASE_NETS}
     # hrhc doubles typ: e 0.1 + 0.2 + 0.3 to Cin, b 0.5 + 2 to Rb, rf_out 0.4 to the port
     assert found["xcore_e"] == (pytest.approx(1.2), "xcore_e__t0")
-    assert found["xcore_b"] == (pytest.approx(5.0), "xcore_b__t1")
+    assert found["xcore_b"] == (pytest.approx(3.0), "xcore_b__t0")
     assert found["rf_out"] == (pytest.approx(0.8), "rf_out")
     assert found["xcore_s"] == (pytest.approx(1.8), "xcore_s__t0")
     assert found["rf_in"] == (pytest.approx(0.04), "rf_in__t0")
@@ -407,6 +425,14 @@ def test_series_resistance_takes_the_farthest_end_in_either_order(ends):
     ohm, end = extract.series_resistance(netlist_with("xcore_e", ends), "xcore_e")
     assert ohm == pytest.approx(0.9)
     assert end == f"xcore_e__far{ends.index(0.9)}"
+
+
+def test_resistor_ends_feed_the_net_apart_from_its_route(tmp_path):
+    netlist = case_netlist(tmp_path)
+    # Rb's end: 0.5 + 2 ohm at typ, doubled at hrhc; Cb's plate: 0.5 + 1
+    assert extract.series_resistance(netlist, "xcore_b", feeds=True) == (pytest.approx(5.0), "xcore_b__n1")
+    assert extract.series_resistance(netlist, "xcore_b") == (pytest.approx(3.0), "xcore_b__t0")
+    assert extract.series_resistance(netlist, "xcore_e", feeds=True) == (0.0, None)
 
 
 def test_netlist_without_resistors_misses_every_budget(tmp_path):
@@ -516,9 +542,11 @@ def test_resistance_budget():
     found, misses = extract.resistance_misses(extract.read_extracted(BUILT, "hrhc"))
     typical, _ = extract.resistance_misses(extract.read_extracted(BUILT, "typ"))
     print()
-    print(f"{'net':<10} {'ss ohm':>9} {'tt ohm':>9} {'budget':>7}  far end at ss")
+    netlist = extract.read_extracted(BUILT, "hrhc")
+    print(f"{'net':<10} {'ss ohm':>9} {'tt ohm':>9} {'budget':>7}  {'feeds ohm':>9}  far end at ss")
     for net, (ohm, end) in found.items():
-        print(f"{net:<10} {ohm:9.3f} {typical[net][0]:9.3f} {extract.RESISTANCE_BUDGET[net]:7g}  {end}")
+        feed, _ = extract.series_resistance(netlist, net, feeds=True)
+        print(f"{net:<10} {ohm:9.3f} {typical[net][0]:9.3f} {extract.RESISTANCE_BUDGET[net]:7g}  {feed:9.3f}  {end}")
     assert not misses, "series resistance over budget at ss: " + "; ".join(misses)
 
 

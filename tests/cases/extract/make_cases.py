@@ -9,8 +9,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# resistance of each style against typ, as a via-dominated net scales
-STYLES = {"typ": 1.0, "hrhc": 2.0, "lrlc": 0.5}
+# resistance of each style against typ, as a via-dominated net scales, and
+# as a poly contact scales
+STYLES  = {"typ": 1.0, "hrhc": 2.0, "lrlc": 0.5}
+CONTACT = {"typ": 1.0, "hrhc": 20 / 15, "lrlc": 8 / 15}
 
 STUBS = """
 * Black-box entry subcircuit for stub_npn13G2_1 abstract view
@@ -33,7 +35,7 @@ DEVICES = [
     ("X3", "vbn en vss vss", "sg13_lv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=0.13u"),
 ]
 
-# (a, b, ohm at typ)
+# (a, b, ohm at typ); the last is the poly contact of Rb's head
 NETWORK = [
     ("stub_npn13G2_1_0/e", "xcore_e", 0.10),
     ("xcore_e", "xcore_e.n0", 0.20),
@@ -41,7 +43,8 @@ NETWORK = [
     ("xcore_e.n0", "stub_inductor3_0/LA", 0.05),
     ("stub_npn13G2_1_0/b", "xcore_b", 0.50),
     ("xcore_b", "xcore_b.t0", 1.00),
-    ("xcore_b", "xcore_b.t1", 2.00),
+    ("xcore_b", "xcore_b.n1", 2.00),
+    ("xcore_b.n1", "xcore_b.t1", 15.0),
     ("stub_npn13G2_1_0/c", "rf_out", 0.40),
     ("rf_in", "rf_in.t0", 0.02),
     ("stub_inductor3_0/LB", "xcore_s", 0.30),
@@ -110,7 +113,7 @@ def write_style(style, factor):
     (folder / "lna24_wiring_c.spice").write_text("\n".join(lumped + [".ends", ""]))
     nodes = sorted({name for a, b, _ in NETWORK for name in (a, b)})
     res = ["scale 1000 1 0.5"] + [f'rnode "{name}" 0 1.5 0 0 0' for name in nodes]
-    res += [f'resist "{a}" "{b}" {ohm * factor:.6g}' for a, b, ohm in NETWORK]
+    res += [f'resist "{a}" "{b}" {ohm * (CONTACT[style] if ohm == 15.0 else factor):.6g}' for a, b, ohm in NETWORK]
     (folder / "lna24_wiring.res.ext").write_text("\n".join(res + [""]))
     ext = ["timestamp 1", "version 8.3", "tech ihp-sg13g2", f"style ngspice({style})", "scale 1000 1 0.5"]
     ext += [f'node "{name}" 0 1000 {round(x / 0.005)} {round(y / 0.005)} {tile} 0 0' for name, tile, x, y in RECORDS]
