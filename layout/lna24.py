@@ -816,6 +816,9 @@ LEAD_GAP       = 4.0
 ROW_GAP_RF     = 6.0
 TRUNK_GAP      = 2.0
 RF_SPACE       = 2.0
+GROUND_WIDTH   = 6.0
+GROUND_GAP     = 3.0
+GROUND_SETBACK = 2.0
 OUT_CLEARANCE  = 5.0
 PARALLEL_REACH = 5.0
 PARALLEL_RUN   = 40.0
@@ -1129,6 +1132,7 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
     # shunt caps of b in a row beside the first cap on s, top plate to top plate,
     # each bottom plate run straight across to vss
     previous = first
+    grounds = []
     for mim in shunts:
         mim.place(top, previous.outline.right + RF_SPACE, previous.outline.center().y - mim.outline.height() / 2)
         board.extent += mim.outline
@@ -1137,6 +1141,7 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
         end, metal = board.attach(mim, "vss", "right", mim.outline.center().y, 2.0, ATTACH + 1.0)
         via_stack(top, "Metal3", metal, end, 2.0, 2.0)
         direct_taps.append(("vss", end, TRACK_WIDTH["supply"]))
+        grounds.append((mim, end, metal))
         previous = mim
 
     # rf_out from the collector's field down onto the drain pad, the port on a Metal3 landing halfway
@@ -1204,6 +1209,18 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
             board.wire(g, "TopMetal1", [(pad.right - stub / 2, end.y), (end.x, end.y)])
         else:
             board.wire(g, "TopMetal1", [(far.x, far.y), (far.x, m1["g"].y)])
+    # The shunt caps ground the base divider, so each bottom plate goes up to
+    # TopMetal2 and round the signal path to LC, clear of the b and s routes.
+    lc = pins["LC"][1]
+    floor = board.extent.bottom - GROUND_GAP - GROUND_WIDTH
+    for mim, end, metal in grounds:
+        left = mim.outline.right + GROUND_SETBACK
+        pad = db.DBox(left, end.y - GROUND_WIDTH / 2, left + GROUND_WIDTH, end.y + GROUND_WIDTH / 2)
+        box(top, metal, end.x - 1.0, pad.bottom, pad.right, pad.top)
+        stack(top, metal, "TopMetal2", pad)
+        box(top, "TopMetal2", pad.left, floor, pad.right, pad.top)
+        box(top, "TopMetal2", min(lc.left, pad.left), floor, max(lc.right, pad.right), floor + GROUND_WIDTH)
+        board.extent += db.DBox(min(lc.left, pad.left), floor, max(lc.right, pad.right), pad.top)
     return channel_taps, direct_taps, ring
 
 
@@ -1259,6 +1276,11 @@ def build(table):
     vss_point = db.DPoint(lc.center().x, extent.bottom - ROW_GAP)
     box(top, "TopMetal2", lc.left, vss_point.y - 1.0, lc.right, lc.bottom + 0.5)
     via_stack(top, lc_metal, "TopMetal2", db.DPoint(lc.center().x, lc.bottom - width / 2), width, width)
+
+    # vss is the primary's ground, so the port sits on the LC strap
+    port = db.DPoint(lc.center().x, lc.bottom - 1.5 * width)
+    top.shapes(layout.layer(LAYERS["TopMetal2"][0], 2)).insert(db.DBox(port.x - 1.0, port.y - 1.0, port.x + 1.0, port.y + 1.0))
+    text(top, label_layer(layout, "TopMetal2"), "vss", port.x, port.y)
     ring_tie = db.DPoint(ring.left + RING_WIDTH / 2 if not frame.is_mirror() else ring.right - RING_WIDTH / 2,
                          ring.bottom + 1.0)
     via_stack(top, "Metal1", "TopMetal2", ring_tie, 2.0, 2.0)
@@ -1299,7 +1321,7 @@ def build(table):
         via_stack(top, "Metal3", "Metal4", spine, track, track)
     spines = {net: draw_net(top, plan, net) for net in plan.spine_x}
     for net in ports:
-        if net in spines:
+        if net in spines and net != "vss":
             label_port(top, net, spines[net])
 
     # labels for the extraction copy, one on every net
