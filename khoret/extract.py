@@ -882,6 +882,25 @@ def terminals(netlist):
             for device in netlist.devices for pin, node in enumerate(device.nodes)]
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def device_pin(netlist, node, resistors):
+    """A transistor terminal's pin: the node past its contacts, where the kit's PCell has its Metal1.
+
+    Magic puts a MOS terminal on the diffusion or poly under its contacts, so
+    that node meets one resistor, the contacts, on its way to Metal1. The
+    contacts stay in the netlist; the wiring is held from the far side.
+    """
+    if not any(device.model.lower() in MOS_MODELS and node in device.nodes[:3] for device in netlist.devices):
+        return node
+    touching = [(a, b) for a, b, _ in resistors if node in (a, b) and a != b]
+    if len(touching) != 1:
+        return node
+    a, b = touching[0]
+    return b if a == node else a
+
+
 def start_nodes(netlist, net):
     """The device pin nodes that a net's series resistance is taken from.
 
@@ -900,7 +919,7 @@ def start_nodes(netlist, net):
     if net == "xcore_s":
         return [node for _, model, pin, node in found if model == "inductor3" and pin == 2]
     m1 = {name for name, model, _, node in found if model == "sg13_lv_pmos" and base_net(node) == "rf_out"}
-    return sorted({node for name, _, _, node in found if name in m1 and base_net(node) == net})
+    return sorted({node for name, _, pin, node in found if name in m1 and pin < 3 and base_net(node) == net})
 
 
 def route_ends(netlist, net, starts):
@@ -912,10 +931,10 @@ def route_ends(netlist, net, starts):
     """
     m1 = {name for name, model, _, node in terminals(netlist) if model == "sg13_lv_pmos" and base_net(node) == "rf_out"}
     route, feeds = set(), set()
-    for name, model, _, node in terminals(netlist):
+    for name, model, pin, node in terminals(netlist):
         if base_net(node) != net or node in starts:
             continue
-        if model in ("cap_cmim", "inductor3", "npn13g2") or name in m1:
+        if model in ("cap_cmim", "inductor3", "npn13g2") or name in m1 and pin < 3:
             route.add(node)
         else:
             feeds.add(node)
@@ -943,7 +962,8 @@ def series_resistance(netlist, net, feeds=False):
     worst = (-1.0, None)
     for start in starts:
         for end in sorted(ends):
-            ohm = effective_resistance(resistors, start, end)
+            ohm = effective_resistance(resistors, device_pin(netlist, start, resistors),
+                                       device_pin(netlist, end, resistors))
             if ohm > worst[0]:
                 worst = (ohm, end)
     return worst

@@ -1214,7 +1214,11 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
     lc = pins["LC"][1]
     floor = board.extent.bottom - GROUND_GAP - GROUND_WIDTH
     for mim, end, metal in grounds:
-        left = mim.outline.right + GROUND_SETBACK
+        # the run down keeps an RF space clear of every RF route beside it
+        reach = [shape.right for net, _, shape in board.rf
+                 if net in roles.rf_nets and shape.top > floor and shape.bottom < end.y + GROUND_WIDTH / 2
+                 and shape.right > mim.outline.right]
+        left = max([mim.outline.right + GROUND_SETBACK] + [right + RF_SPACE for right in reach])
         pad = db.DBox(left, end.y - GROUND_WIDTH / 2, left + GROUND_WIDTH, end.y + GROUND_WIDTH / 2)
         box(top, metal, end.x - 1.0, pad.bottom, pad.right, pad.top)
         stack(top, metal, "TopMetal2", pad)

@@ -401,10 +401,13 @@ def netlist_with(net, ends, starts=None):
     elif net == "rf_in":
         start = "rf_in"
     else:
-        start = f"{net}__m1"
-        nodes = ["rf_out__d", start, "xcore_sp__s", "xcore_sp__s"] if net == "g" else \
-            ["rf_out__d", "g__g", start, start]
+        # M1's terminal reaches its Metal1 pin through 20 ohm of contacts
+        terminal = f"{net}__m1"
+        nodes = ["rf_out__d", terminal, "xcore_sp__s", "xcore_sp__s"] if net == "g" else \
+            ["rf_out__d", "g__g", terminal, terminal]
         devices.append(extract.Device("X9", nodes, "sg13_lv_pmos", {}))
+        start = f"{net}__metal1"
+        resistors.append(("Rwc", terminal, start, 20.0))
     for index, ohm in enumerate(ends):
         end = net if index == 0 and net == "rf_out" else f"{net}__far{index}"
         devices.append(extract.Device(f"X{index}", [end, "vss"], "cap_cmim", {}))
@@ -433,6 +436,20 @@ def test_resistor_ends_feed_the_net_apart_from_its_route(tmp_path):
     assert extract.series_resistance(netlist, "xcore_b", feeds=True) == (pytest.approx(5.0), "xcore_b__n1")
     assert extract.series_resistance(netlist, "xcore_b") == (pytest.approx(3.0), "xcore_b__t0")
     assert extract.series_resistance(netlist, "xcore_e", feeds=True) == (0.0, None)
+
+
+def test_a_transistor_pin_is_past_its_contacts():
+    netlist = netlist_with("xcore_sp", [2.0])
+    assert extract.series_resistance(netlist, "xcore_sp") == (pytest.approx(2.0), "xcore_sp__far0")
+    # a second resistor on the terminal leaves it where it is
+    netlist.resistors.append(("Rwx", "xcore_sp__m1", "xcore_sp__far0", 1e6))
+    ohm, _ = extract.series_resistance(netlist, "xcore_sp")
+    assert ohm == pytest.approx(1 / (1 / 22.0 + 1e-6))
+
+
+def test_an_hbt_pin_is_its_own_node():
+    netlist = netlist_with("xcore_e", [0.6])
+    assert extract.series_resistance(netlist, "xcore_e") == (pytest.approx(0.6), "xcore_e__far0")
 
 
 def test_netlist_without_resistors_misses_every_budget(tmp_path):
