@@ -707,6 +707,18 @@ def style_value(words, style, where):
     return value * factors[style]
 
 
+def style_of(path, via_cut):
+    """The wiring style that the netlist gives a corner of this via_cut, read from its .param line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"{path}: no such netlist; make extract writes it")
+    found = [name for name, ohm in re.findall(r"\bw(\w+)=\{\(via_cut==([0-9.]+)\)\*wguard\}", path.read_text())
+             if float(ohm) == float(via_cut)]
+    if len(found) != 1 or found[0] not in STYLES:
+        raise ExtractionError(f"{path}: {len(found)} wiring styles for via_cut == {via_cut:g}")
+    return found[0]
+
+
 def read_extracted(path=OUT, style="typ"):
     """The extracted lna24 with the wiring of one style, checked: its ports, one inductor3 at extracted=1."""
     path = Path(path)

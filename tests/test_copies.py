@@ -6,6 +6,7 @@ import math
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -174,17 +175,19 @@ HAND_TOLERANCE = 0.20
 def emitter_by_hand(cuts, record, style):
     """Stack cuts in parallel level by level, then the TopMetal1 run from the emitter to LA.
 
-    The run is the Manhattan distance between the two pins over the narrowest
-    drawn TopMetal1 of e, so it counts no more squares than the route has.
+    The run goes across on the widest-run strap of e and up the LA lead, each
+    leg counted in squares of its own drawn width.
     """
     stack = sum(CUT_OHM[style][name] / count if count else math.inf for name, count in cuts.items())
     pins = {stub["model"]: stub["pins"] for stub in record["stubs"]}
     q1 = next(stub["pins"]["e"] for stub in record["stubs"] if stub["model"] == "npn13G2"
               and stub["nx"] == max(s["nx"] for s in record["stubs"] if s["model"] == "npn13G2"))
     la = pins["inductor3"]["LA"]
-    widths = [min(right - left, top - bottom) for net, metal, left, bottom, right, top in record["rf"]
+    shapes = [(right - left, top - bottom) for net, metal, left, bottom, right, top in record["rf"]
               if net == "xcore_e" and metal == "TopMetal1"]
-    squares = (abs(q1[1] - la[1]) + abs(q1[2] - la[2])) / max(widths)
+    across = max(shapes, key=lambda shape: shape[0] - shape[1])[1]
+    up = max(shapes, key=lambda shape: shape[1] - shape[0])[0]
+    squares = abs(q1[1] - la[1]) / across + abs(q1[2] - la[2]) / up
     return stack, squares * TM1_SHEET[style]
 
 
@@ -229,7 +232,10 @@ def test_emitter_path_from_tt_to_ss_follows_the_cuts(emitter_count):
     # Via1 to Via4 go from 9 to 20 ohm, TopVia1 from 2.2 to 4 and TopMetal1
     # from 18 to 21 mohm/sq, so a swapped style (lrlc at ss) can't pass.
     cuts, record = emitter_count
+    corners = {corner["name"]: corner for corner in
+               tomllib.loads((ROOT / "signoff" / "lna24.limits.toml").read_text())["corner"]}
+    styles = {name: extract.style_of(ROOT / extract.OUT, corners[name]["params"]["via_cut"]) for name in ("tt", "ss")}
     expected = sum(emitter_by_hand(cuts, record, "hrhc")) / sum(emitter_by_hand(cuts, record, "typ"))
-    found = emitter_path("hrhc") / emitter_path("typ")
+    found = emitter_path(styles["ss"]) / emitter_path(styles["tt"])
     print(f"\nemitter path at ss over tt: {found:.3f}, by the cuts {expected:.3f}")
-    assert abs(found / expected - 1) <= 0.10
+    assert abs(found / expected - 1) <= 0.10, f"the path at ss over tt is {found:.3f}, the cuts give {expected:.3f}"

@@ -340,6 +340,17 @@ def test_kit_via_cut_of_each_style():
     assert {style: found[style] for style in extract.STYLES} == extract.STYLES
 
 
+@pytest.mark.parametrize("via_cut, style", [(9, "typ"), (20, "hrhc"), (5, "lrlc")])
+def test_style_of_a_via_cut(tmp_path, via_cut, style):
+    assert extract.style_of(joined(tmp_path), via_cut) == style
+
+
+@pytest.mark.parametrize("via_cut", [7, 9.5])
+def test_style_of_an_unknown_via_cut_fails(tmp_path, via_cut):
+    with pytest.raises(extract.ExtractionError, match="0 wiring styles"):
+        extract.style_of(joined(tmp_path), via_cut)
+
+
 def test_every_locked_corner_takes_a_style():
     import tomllib
     corners = tomllib.loads((ROOT / "signoff" / "lna24.limits.toml").read_text())["corner"]
