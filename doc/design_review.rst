@@ -29,13 +29,13 @@ finding that nothing covers yet names the step of the plan that will.
      - 150 uA gives 41 to 64 ohm at ``e`` against RB = 150 ohm, S11 of -4.9 to -7.9 dB at tt
      - serious
      - the stack current follows from the match at RB; the hand point was moved by schematic runs
-     - ``test_design.py::test_resistance_at_e_is_rb`` (listed miss: 60.8 ohm at tt against 75 ohm); ``input_match`` row at every corner
+     - ``test_design.py::test_resistance_at_e_is_rb`` (a listed miss, which prints the resistance at ``e`` against 75 ohm); ``input_match`` row at every corner
    * - DR2
      - Gain budget leaves out the loss at ``e``
      - 10.6 to 11.4 dB at tt and 10.2 dB at ss with RB = 150 ohm
      - serious
      - Gm = (1 - RB G_loss)/sqrt(Rs RB), with the winding Q falling with the metal's temperature coefficient
-     - ``test_design.py::test_gain_against_hand_estimate`` at tt, ss and ff, with the device capacitances of the kit models at the operating point, the base divider and the measured resistance at ``e`` (hand 16.42, 13.37 and 18.12 dB against the bench's 16.58, 14.84 and 17.62 dB on the schematic); ``test_hand_estimate_follows_doubled_output_capacitance``; ``gain`` row at ss
+     - ``test_design.py::test_gain_against_hand_estimate`` at tt, ss and ff, with the device capacitances of the kit models at the operating point, the base divider and the measured resistance at ``e``; ``test_hand_estimate_follows_doubled_output_capacitance``; ``gain`` row at ss
    * - DR3
      - The L-match shunt inductor is not the bare primary
      - 0.52 pF at ``e`` at T = 2 gives S11 of -5.8 dB
@@ -374,13 +374,13 @@ from ``signoff sim`` on that point.
      - No allowance for current mismatch
      - 255 uA at ss with a current sigma of 8 to 12 % leaves 40 samples under 300 uA by chance; a scratch run at mirror ratio 7 gave 306 uA at ss over 40 samples
      - serious
-     - the kit's npn13G2 carries a 10 % area mismatch per device whatever its size, which sets the spread; the stack current is 234 uA at ss, and 40 samples on the extracted netlist reach 281.4 uA at ss and 283.6 uA at ff
-     - ``supply_current_mc`` row; ``test_targets.py::test_mismatch_samples_inside_limits``
+     - the kit's npn13G2 carries a 10 % area mismatch per device whatever its size, which sets the spread; with every row run from -40 to 125 C the row is open (``lna24:spec:supply_current_mc``) until the bias is redesigned
+     - ``supply_current_mc`` row
    * - R3-2
      - Noise figure over the target
      - 5.05 dB at ss on the schematic, before extraction
      - serious
-     - Cbg, Rdq and RFB were moved on the extracted netlist against NF at ss and K at ff; 4.99 dB at ss after extraction, 0.01 dB inside the 5.0 dB target
+     - Cbg, Rdq and RFB were moved on the extracted netlist against NF at ss and K at ff; with the wiring resistance and the via arrays of section 7 the target is missed (section 7, RC-4)
      - ``noise_figure`` row; ``test_targets.py::test_noise_figure_target``
    * - R3-3
      - ``sp`` is not near 1.05 V, which takes headroom from Q1
@@ -461,7 +461,7 @@ the extracted netlist unless a row says otherwise.
      - a voltage between MIN's source and the ``vss`` of MN1 and QR moves Q1's current by 1.1 % per mV at tt; 220 uA through 10 ohm of shared Metal1 would move it 2.4 %
      - minor
      - MIN sits in the bias cell's NMOS row beside MN1, on the bias cell's own substrate ties
-     - not covered: the extraction carries no wiring resistance (``khoret:tests:test_extract.py::test_wiring_carries_resistance``)
+     - the extraction carries the wiring resistance of every net, ``vss`` and ``enb`` included; ``supply_current`` row on that netlist
    * - B5
      - Leak left at the fast and hot crossing
      - 93.6 nA at ff and 125 C in the bias cell, 44 nA of it through MS3 and 37 nA through MIN at 4 um
@@ -480,3 +480,82 @@ the extracted netlist unless a row says otherwise.
      - minor
      - MS2 at 4 um by 0.5 um; ``st`` is at most 21 mV at tt, ss, ff and at -40 C for tt and ss on the schematic. MS1 was kept at 10 um, because 20 um slowed turn-on at ss from 0.176 to 0.242 us
      - ``test_bias.py::test_start_up_branch_is_off_when_running``, and ``test_start_up_branch_of_the_earlier_sizes_stays_on_when_cold`` for the earlier MS2
+
+7 The wiring resistance
+=======================
+
+The plan's review of its third change (DR29 to DR41) found the RF taps to be
+single-cut stacks that the capacitance-only extraction could not see. The
+layout now has a via array at every RF tap and level change, and the
+extraction carries the wiring resistance in the kit's three styles. The
+first rows below give the test or run that covers the plan's findings on
+that. The rows after them were found while the change was built. Their
+figures come from ``signoff sim ... --samples 0`` on the R and C netlist, at
+ss and 125 C unless a row says otherwise, of the project or of a scratch
+copy with the one change that the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 28 7 20 20
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR29
+     - The RF taps are single-cut stacks, which the extraction can't see
+     - 66.4 ohm in series with Q1's emitter and 80.9 ohm with its base at ss
+     - serious
+     - via arrays at every RF tap; wiring R and C at each corner's style, chosen by ``via_cut``
+     - ``test_extract.py::test_resistance_budget`` (budget per RF net at ss), ``test_wiring_carries_resistance``; every ``spec`` row on the R and C netlist
+   * - DR30
+     - Labels heal opens in the wiring copy
+     - two unconnected bars with one label extract as one node
+     - serious
+     - one label a net, at one device pin or the port; a net without a label on a device fails the join
+     - ``test_copies.py::test_cut_route_is_refused``; ``test_extract.py::test_unlabelled_net_on_a_device_is_a_cut_route``
+   * - DR31
+     - The HBT cards, ``Nx`` and emitter net come from the schematic
+     - a Q1 drawn with another ``Nx`` simulates as designed
+     - minor
+     - stub cells at the drawn HBT pins, ``Nx`` counted from the emitter windows
+     - ``test_copies.py::test_drawn_emitter_count_reaches_the_netlist``; ``test_extract.py::test_emitter_drawn_on_another_net_fails``
+   * - DR38
+     - 2 ohm on ``rf_in`` costs 0.17 dB of noise figure
+     - R/Rs adds straight to the noise factor
+     - minor
+     - ``rf_in`` held to 0.5 ohm and ``e`` to 1 ohm
+     - ``test_extract.py::test_resistance_budget``; ``noise_figure`` row
+   * - RC-1
+     - The RF ground ran through the bias wiring
+     - with the ``vss`` port on a bias spine, 14.4 ohm lay between LC and the bench's ground and 20.3 ohm between LC and the shunt cap of the base divider; 12.53 dB and 5.67 dB
+     - serious
+     - ``vss`` port on the TopMetal2 strap of LC, the shunt cap's bottom plate strapped to it on TopMetal2; 13.34 dB and 5.09 dB
+     - ``gain`` and ``noise_figure`` rows
+   * - RC-2
+     - extresist counts a net's capacitance twice
+     - ``rf_in`` took 10.26 fF to substrate against the 4.29 fF of Magic's netlist without resistance, because each node's share comes on top of the net's whole capacitance
+     - serious
+     - the capacitance comes from Magic's netlist without resistance, at the node the label names
+     - ``test_extract.py::test_sum_of_copies`` in each style
+   * - RC-3
+     - An rppd head's poly contact counts twice
+     - one contact of 15 ohm (20 ohm at ss) at each end of a 0.5 um rppd, which the kit's model holds in its end resistance of 70 ohm
+     - minor
+     - the join takes out a head contact that meets its end alone and scales with the styles as a poly contact does; transistor pins are taken past their contacts for the budget
+     - ``test_extract.py::test_join_leaves_out_the_head_contact_of_a_resistor``, ``test_join_keeps_a_resistor_end_that_scales_as_metal``, ``test_a_transistor_pin_is_past_its_contacts``
+   * - RC-4
+     - The noise-figure target is missed at ss and 125 C
+     - 5.09 dB against 5.0 dB, 0.09 dB above the capacitance-only point of the earlier layout, mostly from the wider metal of the via arrays
+     - minor (the specification's 5.5 dB holds)
+     - not fixed: Cbg 10 um (5.00 dB, K 1.21 at ff), RREF 36.5 um (5.00 dB, 382 uA at ff and 125 C), RREF 36 um (4.98 dB, K 0.99 at ff with k 0.6) and mirror ratio 6 (4.85 dB, 421 uA, S11 -11.7 dB at ff) each trade the target for K, the stated-k case or the supply current
+     - ``test_targets.py::test_noise_figure_target`` (listed miss)
+   * - RC-5
+     - signoff rewrites an extracted netlist and moves its ``.if`` lines to the top
+     - a netlist with one ``.if`` branch per style took the ``.else`` branch at every corner
+     - serious
+     - each wiring element carries its typ value and a scale per style, selected by ``via_cut``; a ``via_cut`` of no style stops ngspice
+     - ``test_extract.py::test_ngspice_takes_the_style_of_via_cut``
+

@@ -35,56 +35,89 @@ Open items, including every row that is not met yet, are in `signoff/pending`.
 
 ### 1.1 Figures
 
-Every row of the specification is judged on the extracted netlist that
-`make extract` writes (section 2). The table below gives the schematic and
-the extracted figures of the design point in `spec/lna24.toml` at each
-corner. The schematic column comes from `make sim BENCH=NAME CORNER=CORNER`,
-which runs `signoff sim signoff/lna24.toml NAME --corner CORNER --schematic
---samples 0`, and the extracted column from the same command with
-`SIM='--samples 0'`. The windings' resistance follows each corner's
-TopMetal2 sheet resistance (11, 14.5 and 7.5 mohm/sq at tt, ss and ff).
+Every row of the specification is judged on the R and C netlist that
+`make extract` writes (section 2.1), at the five locked corners and at -40,
+27 and 125 C at each. The first table below gives the worst of the fifteen
+points for each row, on the capacitance-only netlist of the same layout and
+on the R and C netlist. The R and C column comes from `signoff run
+signoff/lna24.toml` (its figures are in `build/signoff/lna24/spec/values.csv`),
+and the capacitance-only column from `make extract-c` and `signoff sim
+signoff/lna24.toml dc ac noise sp ton iip3 off --corner
+tt,ss,ff,ss_lowres,ff_highres --samples 0 -D
+netlist=build/extracted/lna24_c.spice`. The stretch rows run at each corner's
+own temperature.
 
-| Figure            | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit     |
-|-------------------|--------------|--------------|--------------|--------------|--------------|--------------|-----------|
-| supply current    | 219.5 uA     | 219.5 uA     | 233.5 uA     | 233.5 uA     | 208.7 uA     | 208.7 uA     | <= 300 uA |
-| gain at 2.44 GHz  | 16.60 dB     | 15.77 dB     | 14.83 dB     | 13.99 dB     | 17.63 dB     | 16.85 dB     | >= 12 dB  |
-| noise figure      | 3.33 dB      | 3.35 dB      | 4.96 dB      | 5.00 dB      | 2.31 dB      | 2.32 dB      | <= 5.5 dB |
-| worst S11 in band | -20.4 dB     | -16.7 dB     | -25.6 dB     | -19.1 dB     | -14.8 dB     | -13.3 dB     | <= -10 dB |
-| turn-on           | 0.141 us     | 0.163 us     | 0.144 us     | 0.176 us     | 0.131 us     | 0.148 us     | <= 2 us   |
-| least K           | 1.89         | 1.64         | 2.41         | 2.01         | 1.27         | 1.37         | >= 1      |
-| greatest delta    | 0.81         | 0.81         | 0.76         | 0.76         | 0.84         | 0.83         | <= 1      |
-| IIP3 (stretch)    | -11.17 dBm   | -11.32 dBm   | -7.48 dBm    | -7.71 dBm    | -13.00 dBm   | -13.18 dBm   | >= -15 dBm |
-| off current (stretch) | 0.45 nA  | 0.45 nA      | 7.48 nA      | 7.48 nA      | 0.36 nA      | 0.36 nA      | <= 50 nA  |
-| rf_out bias       | 0.437 V      | 0.437 V      | 0.387 V      | 0.387 V      | 0.500 V      | 0.500 V      |           |
+| Figure | C only, worst | R and C, worst | Point of the R and C worst | Limit |
+|---|---|---|---|---|
+| supply current | 354.3 uA | 359.2 uA | ff, 125 C | <= 300 uA |
+| gain at 2.44 GHz | 13.32 dB | 13.34 dB | ss, 125 C | >= 12 dB |
+| noise figure | 5.09 dB | 5.09 dB | ss, 125 C | <= 5.5 dB |
+| worst S11 in band | -13.8 dB | -13.6 dB | ff, 125 C | <= -10 dB |
+| turn-on | 0.215 us | 0.218 us | ss, -40 C | <= 2 us |
+| least K | 1.31 | 1.35 | ff, -40 C | >= 1 |
+| greatest delta | 0.84 | 0.84 | ss_lowres, -40 C | <= 1 |
+| IIP3 (stretch) | -14.84 dBm | -14.48 dBm | ff_highres | >= -15 dBm |
+| off current (stretch) | 7.48 nA | 7.48 nA | ss | <= 50 nA |
 
-The extraction carries capacitance only, because Magic's resistance
-extraction crashes on this block, so the supply current and bias do not
-change. Over 40 mismatch samples (`signoff run`, whose per-sample figures
-are in `build/signoff/lna24/spec/values.csv`) the extracted netlist gives a
-least gain of 14.79, 13.10 and 16.00 dB at tt, ss and ff, with a sigma of
-0.50, 0.46 and 0.43 dB, and a greatest supply current of 277.2, 283.5 and
-270.2 uA. The design's own targets after extraction (nominal gain at least
-12 dB plus three sigma, NF at most 5.0 dB, S11 at most -12 dB, K at least
-1.2) are held by `tests/test_targets.py`, with 0.003 dB of noise figure to
-spare at ss. With the transformer's stated k moved from 0.7 to 0.6 and to
-0.8, every binding row still holds at ff and ss on the extracted netlist:
-least K 1.08 at ff with k 0.6, worst S11 -11.8 dB at ff with k 0.8, and NF
-5.17 dB at ss with k 0.6 (`test_targets.py::test_limits_hold_at_stated_k`).
+The second table gives the same runs at each corner's own temperature (tt
+at 27 C, ss and ss_lowres at 125 C, ff and ff_highres at -40 C), C for
+capacitance only and RC for the R and C netlist.
 
-The wiring of each RF net, as `tests/test_extract.py::test_wiring_budget`
-prints it from the extracted netlist, is given below. MIM bottom plates are
-counted apart from the wiring, and coupling between two RF nets is at most
-1.53 fF (`rf_out` to `sp`).
+| Figure | tt C | tt RC | ss C | ss RC | ff C | ff RC | ss_lowres C | ss_lowres RC | ff_highres C | ff_highres RC |
+|---|---|---|---|---|---|---|---|---|---|---|
+| supply current (uA) | 219.5 | 222.3 | 233.5 | 235.7 | 208.7 | 211.8 | 300.3 | 303.2 | 162.5 | 165.5 |
+| gain at 2.44 GHz (dB) | 15.43 | 15.47 | 13.32 | 13.34 | 16.76 | 16.81 | 14.86 | 14.87 | 15.40 | 15.49 |
+| noise figure (dB) | 3.38 | 3.38 | 5.09 | 5.09 | 2.34 | 2.34 | 4.28 | 4.28 | 2.73 | 2.73 |
+| worst S11 in band (dB) | -16.2 | -16.1 | -15.4 | -15.4 | -14.2 | -14.0 | -16.2 | -16.0 | -15.1 | -15.0 |
+| turn-on (us) | 0.163 | 0.164 | 0.179 | 0.181 | 0.146 | 0.148 | 0.149 | 0.149 | 0.193 | 0.196 |
+| least K (ratio) | 1.52 | 1.54 | 1.78 | 1.81 | 1.31 | 1.35 | 1.71 | 1.73 | 1.36 | 1.38 |
+| greatest delta (ratio) | 0.81 | 0.80 | 0.75 | 0.75 | 0.83 | 0.83 | 0.82 | 0.82 | 0.79 | 0.79 |
+| IIP3 (stretch) (dBm) | -11.43 | -11.16 | -7.82 | -7.58 | -13.31 | -13.08 | -6.70 | -6.49 | -14.84 | -14.48 |
+| off current (stretch) (nA) | 0.45 | 0.45 | 7.48 | 7.48 | 0.36 | 0.36 | 7.48 | 7.48 | 0.36 | 0.36 |
 
-| Net      | Wiring to substrate | MIM bottom plates | Budget   |
-|----------|---------------------|-------------------|----------|
-| `rf_in`  | 4.29 fF             | 0                 | printed  |
-| `rf_out` | 2.64 fF             | 0                 | 10 fF    |
-| `e`      | 8.94 fF             | 29.25 fF          | printed  |
-| `s`      | 6.38 fF             | 3.23 fF           | printed  |
-| `b`      | 6.94 fF             | 0                 | 10 fF    |
-| `g`      | 5.45 fF             | 0                 | 10 fF    |
-| `sp`     | 7.88 fF             | 0                 | 20 fF    |
+The supply current is over its limit at ff and at ss_lowres, both at 125 C,
+and over 40 mismatch samples at every corner's 125 C. The bias copies the
+current of a replica HBT, which follows temperature, the resistor corner and
+the kit's per-device area draw, so both supply rows stay in
+`signoff/pending` until the bias is redesigned. Over the 600 samples of
+`signoff run` the least gain is 12.60 dB, at ss and 125 C, with a sigma of
+0.43 dB there.
+
+The design's own targets (nominal gain at least 12 dB plus three mismatch
+sigma at every temperature, NF at most 5.0 dB, S11 at most -12 dB, K at least
+1.2, each at its worst temperature of tt, ss and ff) are held by
+`tests/test_targets.py`. All hold but NF at ss, which is 5.09 dB at 125 C
+and stands as a listed miss. The via arrays and wider RF metal of the layout
+cost 0.08 dB of it against the earlier layout, and the wiring resistance
+0.01 dB. The levers measured each trade the target for K, for the stated-k
+case or for supply current (design review table, section 7). With the
+transformer's stated k moved from 0.7 to 0.6 and 0.8, every binding row
+still holds at ff and ss on the R and C netlist
+(`pytest tests/test_targets.py -k stated_k`).
+
+Each RF net's series resistance runs from its device pin to the farthest
+terminal of its route (MIM plates, the transformer pin, the HBT, M1 and the
+port) and is held to the budget below at the ss wiring values. A
+transistor's pin is the Metal1 past its own contacts, as its PCell draws it.
+The resistor ends and the pull-up that feed a net DC are printed apart.
+`pytest tests/test_extract.py -k "resistance_budget or wiring_budget" -s`
+prints both tables. MIM bottom plates are counted apart from the wiring
+capacitance, and coupling between RF nets is at most 2.52 fF (`b` to `e`).
+
+| Net      | R at ss   | R at tt   | Budget at ss | Feeds at ss | Wiring C | MIM plates | C budget |
+|----------|-----------|-----------|--------------|-------------|----------|------------|----------|
+| `rf_in`  | 0.046 ohm | 0.040 ohm | 0.5 ohm      | none        | 4.28 fF  | 0          | printed  |
+| `e`      | 0.759 ohm | 0.495 ohm | 1 ohm        | none        | 15.56 fF | 29.25 fF   | printed  |
+| `sp`     | 1.197 ohm | 0.675 ohm | 3 ohm        | 5.29 ohm    | 12.51 fF | 0          | 20 fF    |
+| `b`      | 3.137 ohm | 2.129 ohm | 5 ohm        | 2.06 ohm    | 8.82 fF  | 0          | 10 fF    |
+| `s`      | 0.632 ohm | 0.525 ohm | 5 ohm        | 2.67 ohm    | 7.97 fF  | 3.23 fF    | printed  |
+| `rf_out` | 1.143 ohm | 0.662 ohm | 5 ohm        | 0.50 ohm    | 5.36 fF  | 0          | 10 fF    |
+| `g`      | 3.371 ohm | 1.675 ohm | 10 ohm       | 6.95 ohm    | 9.51 fF  | 0          | 10 fF    |
+
+Q1's emitter path, from its emitter pin to LA, is 0.438 ohm at typ in the
+netlist against 0.385 ohm counted from its drawn cuts (144, 279, 252 and 51
+on Via2 to TopVia1) and its TopMetal1 squares, and its ratio from tt to ss,
+1.56, follows the cuts' 1.60 (`pytest tests/test_copies.py -k emitter -s`).
 
 Turn-on is the time from the enable edge after which the gain, read from a
 2 mV tone in blocks of four periods, stays within 1 dB of the gain of an
@@ -99,29 +132,32 @@ rather than passes it. IIP3 comes from tones at 2.43 and 2.45 GHz at -50 and
 -45 dBm each (`benches/iip3.sp.j2`, `python3 -m khoret.measure iip3`), fitted
 at whole-period bins of a 100 ns window after 100 ns of settling, and is the
 lower of the two sides. The slopes between the two powers are checked
-against 1 and 3, within 0.01 and 0.1. On the extracted netlist they are
-1.001 to 1.002 for the tones and 2.95 to 2.99 for the products at every
-corner. The off current is drawn from `vdd` with `en` at `vss`. With `en`
-at a tenth of `vdd` it rises to 1.09, 10.2 and 0.58 nA at tt, ss and ff.
+against 1 and 3, within 0.01 and 0.1. On the R and C netlist they are
+1.000 to 1.003 for the tones and 2.92 to 3.01 for the products at the five
+corners (`post.log` of each `iip3` run of `signoff run`). The off current is
+drawn from `vdd` with `en` at `vss`. With `en` at a tenth of `vdd` it rises
+to 1.09, 10.2 and 0.58 nA at tt, ss and ff.
 
 The figure of merit of eq. 4-22 of the thesis, IIP3 (mW) times the voltage
 gain over (F - 1) times the DC power (mW), is given below for the same
-extracted run. It comes from `python3 -m khoret.merit
+R and C run, each corner at its own temperature. It comes from `python3 -m khoret.merit
 build/signoff/lna24/spec/values.csv signoff/lna24.limits.toml` after
 `signoff run`. The thesis's current-reuse LNA reaches 10.4 at 30 uW. lna24
 draws about nine times that power, which accounts for most of the
 difference.
 
-| Corner | Gain     | NF      | IIP3       | Power    | FOM  |
-|--------|----------|---------|------------|----------|------|
-| tt     | 15.77 dB | 3.35 dB | -11.32 dBm | 263.4 uW | 1.48 |
-| ss     | 13.99 dB | 5.00 dB | -7.71 dBm  | 280.2 uW | 1.40 |
-| ff     | 16.85 dB | 2.32 dB | -13.18 dBm | 250.4 uW | 1.90 |
+| Corner     | Gain     | NF      | IIP3       | Power    | FOM  |
+|------------|----------|---------|------------|----------|------|
+| tt         | 15.47 dB | 3.38 dB | -11.16 dBm | 266.8 uW | 1.45 |
+| ss         | 13.34 dB | 5.09 dB | -7.58 dBm  | 282.9 uW | 1.29 |
+| ff         | 16.81 dB | 2.34 dB | -13.08 dBm | 254.2 uW | 1.88 |
+| ss_lowres  | 14.87 dB | 4.28 dB | -6.49 dBm  | 363.8 uW | 2.03 |
+| ff_highres | 15.49 dB | 2.73 dB | -14.48 dBm | 198.6 uW | 1.22 |
 
 The planted fault that widens the enable pull-down tenfold is not caught,
 as the plan predicts. The pull-down is off while the block is enabled, and
 the turn-on time stays the same to six digits at every corner, so the fault
-is listed as a miss in `signoff/pending`. The layout measures 193,159 um2 in
+is listed as a miss in `signoff/pending`. The layout measures 194,578 um2 in
 its bounding box (`signoff run`).
 
 ## 2 Set-up and use
