@@ -23,10 +23,9 @@ file mkdir $out_folder
 set out_folder [file normalize $out_folder]
 
 # ---------------------------------------------------------------------------
-# Wiring copy: R and C
+# Reading a copy
 # ---------------------------------------------------------------------------
-proc extract_wiring {gds_folder folder style} {
-    set cell   lna24_wiring
+proc read_copy {gds_folder cell} {
     set source [file normalize [file join $gds_folder $cell.gds]]
     if {![file readable $source]} {
         error "no copy to extract: $source"
@@ -36,6 +35,14 @@ proc extract_wiring {gds_folder folder style} {
     if {[cellname list exists $cell] eq 0} {
         error "$source has no cell $cell"
     }
+}
+
+# ---------------------------------------------------------------------------
+# Wiring copy: R and C
+# ---------------------------------------------------------------------------
+proc extract_wiring {gds_folder folder style} {
+    set cell lna24_wiring
+    read_copy $gds_folder $cell
     foreach stub [cellname list allcells] {
         if {[string match stub_* $stub]} {
             load $stub
@@ -86,13 +93,8 @@ proc extract_wiring {gds_folder folder style} {
 # Windings copy: C only
 # ---------------------------------------------------------------------------
 proc extract_windings {gds_folder folder style} {
-    set cell   lna24_windings
-    set source [file normalize [file join $gds_folder $cell.gds]]
-    if {![file readable $source]} {
-        error "no copy to extract: $source"
-    }
-    gds readonly true
-    gds read $source
+    set cell lna24_windings
+    read_copy $gds_folder $cell
     load $cell
     select top cell
 

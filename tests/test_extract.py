@@ -169,19 +169,14 @@ def test_unlabelled_net_on_a_device_is_a_cut_route(tmp_path):
         joined(tmp_path, magic=folder)
 
 
-def test_emitter_drawn_on_another_net_fails(tmp_path):
+@pytest.mark.parametrize("old, new, match", [
+    ("Xstub_npn13G2_1_0 rf_out xcore_b xcore_e", "Xstub_npn13G2_1_0 rf_out xcore_b vss", "emitter of xcore_xq1 is drawn on vss"),
+    ("Xstub_inductor3_0 xcore_e xcore_s vss", "Xstub_inductor3_0 xcore_e xcore_b vss", "pin LB is drawn on xcore_b"),
+], ids=["emitter", "transformer"])
+def test_a_pin_drawn_on_another_net_fails(tmp_path, old, new, match):
     folder = case_copy(tmp_path)
-    change(folder, "lna24_wiring.spice", "Xstub_npn13G2_1_0 rf_out xcore_b xcore_e",
-           "Xstub_npn13G2_1_0 rf_out xcore_b vss")
-    with pytest.raises(extract.ExtractionError, match="emitter of xcore_xq1 is drawn on vss"):
-        joined(tmp_path, magic=folder)
-
-
-def test_transformer_pin_on_another_net_fails(tmp_path):
-    folder = case_copy(tmp_path)
-    change(folder, "lna24_wiring.spice", "Xstub_inductor3_0 xcore_e xcore_s vss",
-           "Xstub_inductor3_0 xcore_e xcore_b vss")
-    with pytest.raises(extract.ExtractionError, match="pin LB is drawn on xcore_b"):
+    change(folder, "lna24_wiring.spice", old, new)
+    with pytest.raises(extract.ExtractionError, match=match):
         joined(tmp_path, magic=folder)
 
 
