@@ -25,6 +25,15 @@ set out_folder [file normalize $out_folder]
 # ---------------------------------------------------------------------------
 # Reading a copy
 # ---------------------------------------------------------------------------
+proc extract_in {folder style} {
+    cd $folder
+    extract style $style
+    extract do local
+    extract do aliases
+    extract no resistance
+    extract all
+}
+
 proc read_copy {gds_folder cell} {
     set source [file normalize [file join $gds_folder $cell.gds]]
     if {![file readable $source]} {
@@ -53,12 +62,7 @@ proc extract_wiring {gds_folder folder style} {
     select top cell
 
     set here [pwd]
-    cd $folder
-    extract style $style
-    extract do local
-    extract do aliases
-    extract no resistance
-    extract all
+    extract_in $folder $style
 
     # extresist reads the .sim and .nodes files, and without them it
     # leaves out the nets whose nodes it can't place
@@ -99,12 +103,7 @@ proc extract_windings {gds_folder folder style} {
     select top cell
 
     set here [pwd]
-    cd $folder
-    extract style $style
-    extract do local
-    extract do aliases
-    extract no resistance
-    extract all
+    extract_in $folder $style
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on

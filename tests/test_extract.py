@@ -257,27 +257,18 @@ def test_npn_without_schematic_match(tmp_path):
         joined(tmp_path, magic=folder)
 
 
-def test_tcl_without_copies(tmp_path):
+@pytest.mark.parametrize("style, said", [("hrhc", "EXTRACTION FAILED: no copy to extract"),
+                                         ("nokit", "EXTRACTION FAILED: STYLE must be one of typ hrhc lrlc")])
+def test_tcl_refuses(tmp_path, style, said):
     magic = shutil.which("magic")
     if magic is None or not os.environ.get("PDK_ROOT"):
         pytest.fail("magic is not on PATH or PDK_ROOT is not set")
     rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "extract.tcl")],
                             cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            env=dict(os.environ, STYLE="hrhc"))
-    assert "EXTRACTION FAILED: no copy to extract" in result.stdout
+                            env=dict(os.environ, STYLE=style))
+    assert said in result.stdout
     assert "EXTRACTION DONE" not in result.stdout
-
-
-def test_tcl_with_an_unknown_style(tmp_path):
-    magic = shutil.which("magic")
-    if magic is None or not os.environ.get("PDK_ROOT"):
-        pytest.fail("magic is not on PATH or PDK_ROOT is not set")
-    rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "extract.tcl")],
-                            cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            env=dict(os.environ, STYLE="nokit"))
-    assert "EXTRACTION FAILED: STYLE must be one of typ hrhc lrlc" in result.stdout
 
 
 # ---------------------------------------------------------------------------
