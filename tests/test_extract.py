@@ -23,9 +23,9 @@ BUILT_RECORD = ROOT / extract.RECORD
 UNITS = {"p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
-def joined(tmp_path, magic=CASES / "magic", record=CASES / "record.json"):
+def joined(tmp_path, magic=None, record=CASES / "record.json"):
     out = tmp_path / "lna24.spice"
-    extract.write_extracted(magic, record, CASES / "schematic.spice", out)
+    extract.write_extracted(magic or case_copy(tmp_path), record, CASES / "schematic.spice", out)
     return out
 
 
@@ -34,9 +34,14 @@ def cards(path):
 
 
 def case_copy(tmp_path):
-    """A copy of the Magic cases that a test may change."""
+    """A copy of the Magic cases, under Magic's own file names, that a test may change."""
     folder = tmp_path / "magic"
+    if folder.exists():
+        return folder
     shutil.copytree(CASES / "magic", folder)
+    for style in extract.STYLES:
+        for kept, name in (("lna24_wiring.res.txt", "lna24_wiring.res.ext"), ("lna24_wiring.ext.txt", "lna24_wiring.ext")):
+            (folder / style / kept).rename(folder / style / name)
     return folder
 
 

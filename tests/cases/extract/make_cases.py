@@ -4,6 +4,8 @@
 # Run from this folder with python3 make_cases.py; it writes magic/STYLE/ and
 # record.json, which are committed. The netlists have the form of Magic's
 # ext2spice and extresist output for the small schematic.spice beside them.
+# Magic's .res.ext and .ext files are written as .res.txt and .ext.txt, which
+# the tests copy back to Magic's names, since no .ext file is committed.
 import json
 from pathlib import Path
 
@@ -114,10 +116,10 @@ def write_style(style, factor):
     nodes = sorted({name for a, b, _ in NETWORK for name in (a, b)})
     res = ["scale 1000 1 0.5"] + [f'rnode "{name}" 0 1.5 0 0 0' for name in nodes]
     res += [f'resist "{a}" "{b}" {ohm * (CONTACT[style] if ohm == 15.0 else factor):.6g}' for a, b, ohm in NETWORK]
-    (folder / "lna24_wiring.res.ext").write_text("\n".join(res + [""]))
+    (folder / "lna24_wiring.res.txt").write_text("\n".join(res + [""]))
     ext = ["timestamp 1", "version 8.3", "tech ihp-sg13g2", f"style ngspice({style})", "scale 1000 1 0.5"]
     ext += [f'node "{name}" 0 1000 {round(x / 0.005)} {round(y / 0.005)} {tile} 0 0' for name, tile, x, y in RECORDS]
-    (folder / "lna24_wiring.ext").write_text("\n".join(ext + [""]))
+    (folder / "lna24_wiring.ext.txt").write_text("\n".join(ext + [""]))
     windings = ["* NGSPICE file created from lna24_windings.ext - technology: ihp-sg13g2", "",
                 ".subckt lna24_windings", f"C0 primary secondary {0.2 * factor ** 0.1:.6g}p",
                 f"C1 primary sub {0.13 * factor ** 0.1:.6g}p", f"C2 secondary sub {0.18 * factor ** 0.1:.6g}p", ".ends"]
