@@ -160,8 +160,13 @@ def read_magic(path, top=None):
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"{path}: no such netlist; make extract writes it")
+    return parse_magic(path.read_text(errors="replace"), path, top)
+
+
+def parse_magic(text, path, top=None):
+    """read_magic on text already read; path names it in errors."""
     cells, current = {}, None
-    for index, line in logical_lines(path.read_text(errors="replace")):
+    for index, line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -570,7 +575,7 @@ def join(styles, windings, record, schematic_path):
     transformer, _ = transformer_card(first, schematic)
 
     wired = {node for device in first.devices + bipolars + [transformer] for node in device.nodes} | set(PORTS)
-    wired |= {node for _, (_, node) in [item for nodes in first.stubs.values() for item in nodes.items()]}
+    wired |= {node for nodes in first.stubs.values() for _, node in nodes.values()}
     for style in styles.values():
         wired |= {node for a, b, _ in style.resistors for node in (a, b)}
     for style in styles.values():
@@ -739,12 +744,7 @@ def read_extracted(path=OUT, style="typ"):
                 continue
             words = words[:3] + [f"{value:.9g}"]
         kept.append(" ".join(words))
-    scratch = path.parent / f".{path.name}.{style}"
-    scratch.write_text("\n".join(kept) + "\n")
-    try:
-        netlist = read_magic(scratch)
-    finally:
-        scratch.unlink()
+    netlist = parse_magic("\n".join(kept) + "\n", path)
 
     if netlist.name.lower() != CELL:
         raise ExtractionError(f"{path}: the subcircuit is {netlist.name}, expected {CELL}")

@@ -50,14 +50,10 @@ def texts(cell, layer_index):
     return found
 
 
-def boxes(cell, layer_index, within=None):
-    """Merged shapes of a layer as DBoxes, optionally only those inside a DBox."""
+def boxes(cell, layer_index):
+    """Merged shapes of a layer as DBoxes."""
     dbu = cell.layout().dbu
-    region = db.Region(cell.begin_shapes_rec(layer_index)).merged()
-    found = [polygon.bbox().to_dtype(dbu) for polygon in region.each()]
-    if within is not None:
-        found = [shape for shape in found if within.contains(shape.center())]
-    return found
+    return [polygon.bbox().to_dtype(dbu) for polygon in db.Region(cell.begin_shapes_rec(layer_index)).merged().each()]
 
 
 def layer_of(layout, pair):
@@ -216,7 +212,7 @@ def wiring_copy(source, record):
         if net in port_nets or net in chosen:
             continue
         chosen[net] = (x, y)
-        label = layer_of(layout, tuple(record["label_layer"]))
+        label = layer_of(layout, (METALS[record["label_metal"]], LABEL))
         top.shapes(label).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
     # stubs

@@ -1390,8 +1390,7 @@ def net_record(labels, rf, instances):
             places.append(list(key))
     wiring = [[schematic_net(net, instances), metal, round(shape.left, 3), round(shape.bottom, 3),
                round(shape.right, 3), round(shape.top, 3)] for net, metal, shape in rf]
-    return {"labels": places, "label_layer": list(LAYERS["Metal3"]), "rf": wiring,
-            "layers": {name: list(LAYERS[name]) for name in METALS}}
+    return {"labels": places, "label_metal": "Metal3", "rf": wiring}
 
 
 def write_layout(table_path, out_path):

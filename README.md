@@ -107,14 +107,14 @@ capacitance, and coupling between RF nets is at most 2.52 fF (`b` to `e`).
 | Net      | R at ss   | R at tt   | Budget at ss | Feeds at ss | Wiring C | MIM plates | C budget |
 |----------|-----------|-----------|--------------|-------------|----------|------------|----------|
 | `rf_in`  | 0.046 ohm | 0.040 ohm | 0.5 ohm      | none        | 4.28 fF  | 0          | printed  |
-| `e`      | 0.759 ohm | 0.495 ohm | 1 ohm        | none        | 15.56 fF | 29.25 fF   | printed  |
+| `e`      | 0.758 ohm | 0.494 ohm | 1 ohm        | none        | 15.56 fF | 29.25 fF   | printed  |
 | `sp`     | 1.197 ohm | 0.675 ohm | 3 ohm        | 5.29 ohm    | 12.51 fF | 0          | 20 fF    |
 | `b`      | 3.137 ohm | 2.129 ohm | 5 ohm        | 2.06 ohm    | 8.82 fF  | 0          | 10 fF    |
 | `s`      | 0.632 ohm | 0.525 ohm | 5 ohm        | 2.67 ohm    | 7.97 fF  | 3.23 fF    | printed  |
 | `rf_out` | 1.143 ohm | 0.662 ohm | 5 ohm        | 0.50 ohm    | 5.36 fF  | 0          | 10 fF    |
 | `g`      | 3.371 ohm | 1.675 ohm | 10 ohm       | 6.95 ohm    | 9.51 fF  | 0          | 10 fF    |
 
-Q1's emitter path, from its emitter pin to LA, is 0.438 ohm at typ in the
+Q1's emitter path, from its emitter pin to LA, is 0.437 ohm at typ in the
 netlist against 0.385 ohm counted from its drawn cuts (144, 279, 252 and 51
 on Via2 to TopVia1) and its TopMetal1 squares, and its ratio from tt to ss,
 1.56, follows the cuts' 1.60 (`pytest tests/test_copies.py -k emitter -s`).
