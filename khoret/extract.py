@@ -26,32 +26,34 @@ WINDINGS  = f"{MAGIC}/typ/lna24_windings.spice"
 
 WINDING_LABELS = ("primary", "secondary")
 
-RF_NETS = ("rf_in", "rf_out", "xcore_e", "xcore_s", "xcore_b", "g", "xcore_sp")
+RF_NETS = ("rf_in", "rf_out", "xcore_e", "xcore_s", "xcore_b", "g", "xcore_sp", "xcore_mid")
 
 # bias nets whose coupling to an RF net counts against the coupling budget
 QUIET_NETS = ("vbn",)
 
 # wiring budget per RF net, F to substrate; None is printed only
 WIRING_BUDGET = {
-    "rf_out":   10e-15,
-    "g":        10e-15,
-    "xcore_b":  10e-15,
-    "xcore_sp": 20e-15,
-    "xcore_e":  None,
-    "rf_in":    None,
-    "xcore_s":  None,
+    "rf_out":    10e-15,
+    "g":         10e-15,
+    "xcore_b":   10e-15,
+    "xcore_sp":  20e-15,
+    "xcore_mid": None,
+    "xcore_e":   None,
+    "rf_in":     None,
+    "xcore_s":   None,
 }
 COUPLING_BUDGET = 3e-15
 
 # series resistance per RF net at the ss wiring values, ohm
 RESISTANCE_BUDGET = {
-    "rf_in":    0.5,
-    "xcore_e":  1.0,
-    "xcore_sp": 3.0,
-    "xcore_b":  5.0,
-    "xcore_s":  5.0,
-    "rf_out":   5.0,
-    "g":        10.0,
+    "rf_in":     0.5,
+    "xcore_e":   1.0,
+    "xcore_sp":  3.0,
+    "xcore_mid": 3.0,
+    "xcore_b":   5.0,
+    "xcore_s":   5.0,
+    "rf_out":    5.0,
+    "g":         10.0,
 }
 
 # Metal5 to substrate, from the kit's Magic extraction rules (defaultareacap
@@ -913,15 +915,31 @@ def device_pin(netlist, node, resistors):
     return b if a == node else a
 
 
+def resistor_ends(netlist, net, far_nets):
+    """Nodes on net of the rppd devices whose other end is on one of far_nets."""
+    found = set()
+    for device in netlist.devices:
+        if device.model.lower() != "rppd":
+            continue
+        first, second = device.nodes[:2]
+        for node, far in ((first, second), (second, first)):
+            if base_net(node) == net and base_net(far) in far_nets:
+                found.add(node)
+    return sorted(found)
+
+
 def start_nodes(netlist, net):
     """The device pin nodes that a net's series resistance is taken from.
 
     Q1's emitter, base and collector for e, b and rf_out, the gate and
     source side of M1 (the PMOS on rf_out) for g and sp, the transformer's
-    LB for s and the port for rf_in.
+    LB for s, the port for rf_in, and for mid the end of the half of Rsp
+    that leads on to sp.
     """
     if net == "rf_in":
         return ["rf_in"]
+    if net == "xcore_mid":
+        return resistor_ends(netlist, net, ("xcore_sp",))
     found = terminals(netlist)
     if net in ("xcore_e", "xcore_b", "rf_out"):
         pin = {"rf_out": 0, "xcore_b": 1, "xcore_e": 2}[net]
@@ -939,14 +957,18 @@ def route_ends(netlist, net, starts):
 
     The route reaches MIM plates, the transformer, the HBTs, M1 and the
     port. Resistor ends and other transistors feed DC or hold the net off,
-    and their wiring adds to kilohms or to an off device.
+    and their wiring adds to kilohms or to an off device. The stack current
+    crosses mid from the half of Rsp on the supply to the half on sp, so
+    the end of the first is on the route of mid, and the sense resistor
+    feeds it.
     """
     m1 = {name for name, model, _, node in terminals(netlist) if model == "sg13_lv_pmos" and base_net(node) == "rf_out"}
+    supplied = set(resistor_ends(netlist, net, ("vdd", "vss"))) if net == "xcore_mid" else set()
     route, feeds = set(), set()
     for name, model, pin, node in terminals(netlist):
         if base_net(node) != net or node in starts:
             continue
-        if model in ("cap_cmim", "inductor3", "npn13g2") or name in m1 and pin < 3:
+        if model in ("cap_cmim", "inductor3", "npn13g2") or name in m1 and pin < 3 or node in supplied:
             route.add(node)
         else:
             feeds.add(node)

@@ -30,17 +30,20 @@ class KitError(SpecError):
 # ---------------------------------------------------------------------------
 # (type, least, greatest) for every value; lengths in um
 CAPACITOR = {"w": (float, 5, 100), "l": (float, 5, 100)}
-MOS       = {"w": (float, 0.15, 100), "l": (float, 0.13, 20), "ng": (int, 1, 64)}
+MOS       = {"w": (float, 0.15, 200), "l": (float, 0.13, 10), "ng": (int, 1, 64)}
 RESISTOR  = {"w": (float, 0.5, 20), "l": (float, 0.5, 500), "b": (int, 0, 50)}
 BIPOLAR   = {"nx": (int, 1, 10)}
+MOS_FINGER_UM = 10
 
 DEVICES = {
     "core": {"CIN": CAPACITOR, "Q1": BIPOLAR, "CB": CAPACITOR, "RB": RESISTOR, "M1": MOS,
-             "CSP": CAPACITOR, "RSP": RESISTOR, "CG": CAPACITOR, "RFB": RESISTOR, "CBG": CAPACITOR,
-             "RDQ": RESISTOR},
-    "bias": {"MIP": MOS, "MIN": MOS, "MN1": MOS, "MN2": MOS, "RREF": RESISTOR, "MP1": MOS,
-             "MP2": MOS, "MP3": MOS, "QR": BIPOLAR, "CDEC": CAPACITOR, "MS1": MOS, "MS2": MOS,
-             "MS3": MOS, "MS4": MOS, "MC1": MOS, "MC2": MOS, "MEN": MOS, "MPU": MOS},
+             "CSP": CAPACITOR, "RSP1": RESISTOR, "RSP2": RESISTOR, "RSEN": RESISTOR, "CG": CAPACITOR,
+             "RFB": RESISTOR, "CBG": CAPACITOR, "RDQ": RESISTOR},
+    "bias": {"MIP": MOS, "MIN": MOS, "MIN2": MOS, "MP1": MOS, "RREF": RESISTOR, "MP2": MOS, "MN1": MOS,
+             "MN2": MOS, "MA1A": MOS, "MA1B": MOS, "MA2A": MOS, "MA2B": MOS, "MA3": MOS, "MA4": MOS, "MA5": MOS, "MA6": MOS, "MA7": MOS,
+             "RZ": RESISTOR, "CC": CAPACITOR, "CDEC": CAPACITOR, "MS1": MOS, "MS2": MOS, "MS3": MOS,
+             "MS4": MOS, "MFT": MOS, "MSR": MOS, "MSP": MOS, "MSH": MOS, "MC1": MOS, "MC2": MOS, "MC3": MOS,
+             "MSO": MOS, "MEN": MOS, "MPU": MOS},
 }
 
 TRANSFORMER = {
@@ -204,6 +207,14 @@ def _check_point(path, variables, point):
                 raise SpecError(path, f"point.{group}.{device}.{size}",
                                 f"{device}.{size} = {found:g} must be {expected:g}, so that {device} is "
                                 f"{value:g} copies of {unit} as variables.{name} makes it")
+
+    # The kit's PSP card holds for fingers up to 10 um wide, and a wider
+    # single finger gives about the current of a 10 um one.
+    for group, devices in DEVICES.items():
+        for name, schema in devices.items():
+            if schema is MOS and point[group][name]["w"] / point[group][name]["ng"] > MOS_FINGER_UM + 1e-9:
+                raise SpecError(path, f"point.{group}.{name}.ng",
+                                f"{name} has fingers {point[group][name]['w'] / point[group][name]['ng']:g} um wide, and must have at most {MOS_FINGER_UM:g} um a finger")
 
     if point["core"]["Q1"]["nx"] % 2:
         raise SpecError(path, "point.core.Q1.nx", "must be even, so that it can be halved")

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import importlib.util
 import json
+import math
 import os
 import sys
 
@@ -252,6 +253,10 @@ ROW_GAP        = 1.5
 RING_WIDTH     = 1.0
 RING_CLEARANCE = 1.5
 
+# n-well ties along a long PMOS, at most this far apart, stepped aside from its source tap
+TIE_PITCH = 20.0
+TIE_STEP  = 1.0
+
 
 def net_class(net):
     return "supply" if net in SUPPLIES else "other"
@@ -365,6 +370,19 @@ def mos_item(layout, name, model, nets, params, rf_drain=False):
             box(cell, "Via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
         box(cell, "Metal2", drains[0].left - 0.1, middle - 0.2, drain_x + 0.2, middle + 0.2)
         taps.append(tap(cell, "Metal2", nets["d"], drain_x, middle))
+
+    # n-well ties above a long PMOS, which the ties at its ends don't hold
+    # within the kit's latch-up reach (LU.a)
+    if kind == "pmos":
+        count = math.ceil(activ.width() / TIE_PITCH) - 1
+        well_tie = pcell(layout, "ntap1", {"w": "1u", "l": "1u"})
+        for index in range(1, count + 1):
+            x = activ.left + index * activ.width() / (count + 1)
+            if abs(x - source_x) < TIE_STEP:
+                x = source_x + TIE_STEP
+            x = snap(x)
+            cell.insert(db.DCellInstArray(well_tie.cell_index(), db.DTrans(db.DVector(x - 0.5, top + 0.8))))
+            taps.append(tap(cell, "Metal1", nets["b"], x, top + 1.3))
     return Item(name, cell, taps, well=nets["b"] if kind == "pmos" else None)
 
 
@@ -446,27 +464,73 @@ def row_of(device):
     return 2 if model == "sg13_lv_pmos" else 3
 
 
-def with_ties(layout, items, counter):
-    """items with substrate ties at the row ends and before each NMOS and npn, n-well ties around each PMOS."""
-    result = []
+def tie_plan(items):
+    """items with their ties, each tie as (kind, net).
 
-    def add_tie(kind, net):
-        counter[0] += 1
-        result.append(tie_item(layout, f"TIE{counter[0]}", kind, net))
-
-    add_tie("ptap1", "vss")
+    A substrate tie goes at the row ends and before each NMOS and npn, and an
+    n-well tie on each side of a PMOS, one between neighbours in one well.
+    """
+    plan = [("ptap1", "vss")]
     for item in items:
         if item.well:
-            add_tie("ntap1", item.well)
-            result.append(item)
-            add_tie("ntap1", item.well)
+            if plan[-1] != ("ntap1", item.well):
+                plan.append(("ntap1", item.well))
+            plan += [item, ("ntap1", item.well)]
             continue
-        if shapes_of(item.cell, "Activ") and not result[-1].name.startswith("TIE"):
-            add_tie("ptap1", "vss")
-        result.append(item)
-    if not result[-1].name.startswith("TIE"):
-        add_tie("ptap1", "vss")
+        if shapes_of(item.cell, "Activ") and not isinstance(plan[-1], tuple):
+            plan.append(("ptap1", "vss"))
+        plan.append(item)
+    if not isinstance(plan[-1], tuple):
+        plan.append(("ptap1", "vss"))
+    return plan
+
+
+def with_ties(layout, items, counter):
+    """items with the ties of tie_plan, each tie an item of its own."""
+    result = []
+    for entry in tie_plan(items):
+        if isinstance(entry, tuple):
+            counter[0] += 1
+            entry = tie_item(layout, f"TIE{counter[0]}", *entry)
+        result.append(entry)
     return result
+
+
+def row_width(layout, items):
+    """Width of items and their ties as place_row lays them out."""
+    width, previous = 0.0, None
+    for index, entry in enumerate(tie_plan(items)):
+        if isinstance(entry, tuple):
+            kind, net = entry
+            extent, well = pcell(layout, kind, {"w": "1u", "l": "1u"}).dbbox(), net if kind == "ntap1" else None
+        else:
+            extent, well = entry.cell.dbbox(), entry.well
+        if index:
+            width += WELL_GAP if well != previous else ITEM_GAP
+        width += extent.width()
+        previous = well
+    return width
+
+
+def wrap(layout, rows, width):
+    """The items of rows laid into rows no wider than width, ties included.
+
+    The items keep the order of their rows, those of one row grouped by
+    well so that one NWell holds them, and a row with room left takes on
+    items of the next.
+    """
+    ordered = []
+    for items in rows:
+        wells = {}
+        for item in items:
+            wells.setdefault(item.well, len(wells))
+        ordered += sorted(items, key=lambda item: wells[item.well])
+    wrapped = [[]]
+    for item in ordered:
+        if wrapped[-1] and row_width(layout, wrapped[-1] + [item]) > width:
+            wrapped.append([])
+        wrapped[-1].append(item)
+    return wrapped
 
 
 def place_item(top, item, left, bottom):
@@ -828,7 +892,13 @@ S_LINK         = 3.0
 PULL_UP_LINK   = 0.6
 
 # side of the pad on a resistor's RF end, by the role of its net
-RESISTOR_TAP = {"rf_out": 2.0, "g": 2.75, "b": 2.5, "s": 3.0, "sp": 2.5}
+RESISTOR_TAP = {"rf_out": 2.0, "g": 2.75, "b": 2.5, "s": 3.0, "sp": 2.5, "mid": 2.5}
+
+# side of the pad on the sense resistor's end on mid
+SENSE_TAP = 1.5
+
+# unit step of each direction a resistor is placed in
+STEPS = {"right": (1, 0), "up": (0, 1), "left": (-1, 0), "down": (0, -1)}
 
 
 class Board:
@@ -950,12 +1020,19 @@ class Roles:
         self.m1 = self.only([d for d in core if d[2] == "sg13_lv_pmos" and d[3]["d"] == self.out],
                             "PMOS with its drain on the collector of Q1")
         self.g, self.sp = self.m1[3]["g"], self.m1[3]["s"]
+
+        # Rsp may be split at mid, where the sense resistor taps it
+        splits = {net for d in core if d[2] == "rppd" and self.sp in (d[3]["1"], d[3]["2"])
+                  for net in (d[3]["1"], d[3]["2"]) if net not in (self.sp, *SUPPLIES)}
+        if len(splits) > 1:
+            raise ValueError(f"lna24 layout: Rsp splits at {' and '.join(sorted(splits))}, one tap expected")
+        self.mid = splits.pop() if splits else None
         self.pull_ups = [d for d in devices if d[2] == "sg13_lv_pmos" and d[3]["d"] == self.g and d is not self.m1]
 
         caps = [d for d in core if d[2] == "cap_cmim"]
         self.e_caps = [d for d in caps if self.e in d[3].values()]
         self.s_caps = [d for d in caps if self.s in d[3].values()]
-        self.rf_nets = {self.e, self.s, self.b, self.g, self.sp, self.out}
+        self.rf_nets = {self.e, self.s, self.b, self.g, self.sp, self.out} | ({self.mid} if self.mid else set())
         for device in self.e_caps + self.s_caps:
             self.rf_nets |= set(device[3].values())
         self.shunts = [d for d in caps if d not in self.e_caps + self.s_caps
@@ -1169,16 +1246,26 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
     }
     taps = {out: ("Metal2", RESISTOR_TAP["rf_out"]), g: ("TopMetal1", RESISTOR_TAP["g"]),
             b: ("Metal2", RESISTOR_TAP["b"]), s: ("Metal5", RESISTOR_TAP["s"]), sp: ("Metal1", RESISTOR_TAP["sp"])}
+    mid = roles.mid
+    if mid:
+        taps[mid] = ("Metal3", RESISTOR_TAP["mid"])
+    site_taps = {}
     used = set()
-    for device in roles.resistors:
-        nets = set(device[3][pin] for pin in ("1", "2"))
+
+    # the resistors on mid hang from the end of the one on sp, so they come after it
+    def ends(device):
+        return set(device[3][pin] for pin in ("1", "2"))
+
+    for device in sorted(roles.resistors, key=lambda device: mid in ends(device) and sp not in ends(device)):
+        nets = ends(device)
         key = next((key for key in sites
                     if key[0] in nets and (key[1] is None or key[1] in nets) and key not in used), None)
         if key is None:
             raise ValueError(f"lna24 layout: no place for {device[0]} between {' and '.join(sorted(nets))}")
         used.add(key)
         anchor, direction, mim = sites[key]
-        resistor = Resistor(layout, device, key[0], {net: taps[net] for net in nets if net in taps})
+        wanted = site_taps.get(key, {net: taps[net] for net in nets if net in taps})
+        resistor = Resistor(layout, device, key[0], wanted)
         far = resistor.place(top, anchor, direction)
         board.extent += resistor.box
         for net in resistor.pads:
@@ -1197,6 +1284,28 @@ def draw_signal_path(layout, board, roles, pins, width, ports):
         if resistor.far_tap is not None:
             taps_of = direct_taps if direction in ("right", "up") and key[0] != out else channel_taps
             taps_of.append((resistor.far_net, far, resistor.far_tap[2]))
+            continue
+
+        # The half of Rsp to the supply goes on in the same direction, its
+        # end's contacts inside the pad on mid, so the stack current crosses
+        # no more than the pad. The sense resistor leaves the pad sideways.
+        if resistor.far_net == mid:
+            _, pad = resistor.pad(mid)
+            step_x, step_y = STEPS[direction]
+            length = RESISTOR_TAP["mid"] - 2 * RPPD_END
+            for supply in SUPPLIES:
+                sites[(mid, supply)] = (db.DPoint(far.x + step_x * length, far.y + step_y * length), direction, None)
+                site_taps[(mid, supply)] = {supply: ("Metal3", RESISTOR_TAP["mid"])}
+            sites[(mid, None)] = (db.DPoint(pad.right - 0.5 + SENSE_TAP - RPPD_END, pad.center().y), "right", None)
+            site_taps[(mid, None)] = {mid: ("Metal1", SENSE_TAP)}
+            continue
+
+        # The bias loop holds the drop from the supply to mid, so the wiring
+        # from the supply's spine to the end of Rsp adds to the sensed
+        # resistance. That end runs straight across at the supply's width.
+        if resistor.far_net in SUPPLIES:
+            _, pad = resistor.pad(resistor.far_net)
+            direct_taps.append((resistor.far_net, pad.center(), TRACK_WIDTH["supply"]))
             continue
         if resistor.far_net != g:
             raise ValueError(f"lna24 layout: no route from {device[0]} to {resistor.far_net}")
@@ -1304,6 +1413,9 @@ def build(table):
     left = spine_right + 2.0
     y = lc.bottom - LEAD_GAP + ROW_GAP
     counter = [0]
+
+    # rows wrap at the right edge of the block so far, so the bias adds no width
+    rows = wrap(layout, rows, top.dbbox().right - left)
     for items in rows:
         items = with_ties(layout, items, counter)
         bottom = place_row(top, items, left, y - ROW_GAP)

@@ -402,6 +402,9 @@ def netlist_with(net, ends, starts=None):
         devices.append(extract.Device("xcore_xt1", ["xcore_e__la", "vss", start, "vss"], "inductor3", {"extracted": "1"}))
     elif net == "rf_in":
         start = "rf_in"
+    elif net == "xcore_mid":
+        start = "xcore_mid__rsp2"
+        devices.append(extract.Device("xcore_xrsp2", ["xcore_sp__rsp2", start, "vss"], "rppd", {}))
     else:
         # M1's terminal reaches its Metal1 pin through 20 ohm of contacts
         terminal = f"{net}__m1"
@@ -412,7 +415,10 @@ def netlist_with(net, ends, starts=None):
         resistors.append(("Rwc", terminal, start, 20.0))
     for index, ohm in enumerate(ends):
         end = net if index == 0 and net == "rf_out" else f"{net}__far{index}"
-        devices.append(extract.Device(f"X{index}", [end, "vss"], "cap_cmim", {}))
+        if net == "xcore_mid":
+            devices.append(extract.Device(f"X{index}", ["vdd", end, "vss"], "rppd", {}))
+        else:
+            devices.append(extract.Device(f"X{index}", [end, "vss"], "cap_cmim", {}))
         resistors.append((f"Rw{index}", start, end, ohm))
     return extract.Netlist("lna24", list(extract.PORTS), devices, [], resistors)
 
@@ -438,6 +444,14 @@ def test_resistor_ends_feed_the_net_apart_from_its_route(tmp_path):
     assert extract.series_resistance(netlist, "xcore_b", feeds=True) == (pytest.approx(5.0), "xcore_b__n1")
     assert extract.series_resistance(netlist, "xcore_b") == (pytest.approx(3.0), "xcore_b__t0")
     assert extract.series_resistance(netlist, "xcore_e", feeds=True) == (0.0, None)
+
+
+def test_mid_runs_between_the_halves_of_rsp_and_the_sense_resistor_feeds_it():
+    netlist = netlist_with("xcore_mid", [1.0])
+    netlist.devices.append(extract.Device("xcore_xrsen", ["xcore_mid__rsen", "sense", "vss"], "rppd", {}))
+    netlist.resistors.append(("Rws", "xcore_mid__rsp2", "xcore_mid__rsen", 4.0))
+    assert extract.series_resistance(netlist, "xcore_mid") == (pytest.approx(1.0), "xcore_mid__far0")
+    assert extract.series_resistance(netlist, "xcore_mid", feeds=True) == (pytest.approx(4.0), "xcore_mid__rsen")
 
 
 def test_a_transistor_pin_is_past_its_contacts():

@@ -46,13 +46,13 @@ def test_seed_inputs_name_no_point():
         assert variables[name]["seed_input"] is True and "point" not in variables[name]
 
 
-def test_mirror_ratio_is_copies_of_the_unit():
+def test_output_ratio_is_copies_of_the_unit():
     data = spec.load(SPEC)
     bias = data["point"]["bias"]
-    assert data["variables"]["mirror_ratio"]["point"] == "MP3.w/MP2.w"
-    ratio = bias["MP3"]["w"] / bias["MP2"]["w"]
-    assert ratio == int(ratio) and 2 <= ratio <= 8
-    assert bias["MP3"]["ng"] == ratio * bias["MP2"]["ng"] and bias["MP3"]["l"] == bias["MP2"]["l"]
+    assert data["variables"]["output_ratio"]["point"] == "MA6.w/MA4.w"
+    ratio = bias["MA6"]["w"] / bias["MA4"]["w"]
+    assert ratio == int(ratio) and 1 <= ratio <= 4
+    assert bias["MA6"]["ng"] == ratio * bias["MA4"]["ng"] and bias["MA6"]["l"] == bias["MA4"]["l"]
 
 
 # ---------------------------------------------------------------------------
@@ -181,51 +181,75 @@ def test_seed_input_not_boolean(tmp_path):
 # ---------------------------------------------------------------------------
 # Ratio references
 # ---------------------------------------------------------------------------
-MP3 = "MP3  = {w = 24,   l = 2,    ng = 6}"
+MA6 = "MA6  = {w = 24,   l = 2,    ng = 6}"
 
 
 @pytest.mark.parametrize("new, key, reason", [
-    ("MP3  = {w = 10,   l = 2,    ng = 6}", "point.bias.MP3.w", "grid"),
-    ("MP3  = {w = 36,   l = 2,    ng = 9}", "point.bias.MP3.w", "outside"),
-    ("MP3  = {w = 4,    l = 2,    ng = 1}", "point.bias.MP3.w", "outside"),
-    ("MP3  = {w = 24,   l = 2,    ng = 5}", "point.bias.MP3.ng", "copies"),
-    ("MP3  = {w = 24,   l = 2,    ng = 7}", "point.bias.MP3.ng", "copies"),
-    ("MP3  = {w = 24,   l = 1,    ng = 6}", "point.bias.MP3.l", "copies"),
-    ("MP3  = {w = 24,   l = 3,    ng = 6}", "point.bias.MP3.l", "copies"),
+    ("MA6  = {w = 10,   l = 2,    ng = 6}", "point.bias.MA6.w", "grid"),
+    ("MA6  = {w = 36,   l = 2,    ng = 9}", "point.bias.MA6.w", "outside"),
+    ("MA6  = {w = 4,    l = 2,    ng = 1}", "point.bias.MA6.w", "outside"),
+    ("MA6  = {w = 24,   l = 2,    ng = 5}", "point.bias.MA6.ng", "copies"),
+    ("MA6  = {w = 24,   l = 2,    ng = 7}", "point.bias.MA6.ng", "copies"),
+    ("MA6  = {w = 24,   l = 1,    ng = 6}", "point.bias.MA6.l", "copies"),
+    ("MA6  = {w = 24,   l = 3,    ng = 6}", "point.bias.MA6.l", "copies"),
 ])
 def test_ratio_point_fails(tmp_path, new, key, reason):
-    error = error_of(variant(tmp_path, MP3, new))
+    error = error_of(variant(tmp_path, MA6, new))
     assert error.key == key and reason in error.reason
-    assert "mirror_ratio" in error.reason
+    assert "output_ratio" in error.reason
 
 
 def test_unit_fingers_scale_the_copy(tmp_path):
-    error = error_of(variant(tmp_path, "MP2  = {w = 4,    l = 2,    ng = 1}", "MP2  = {w = 4,    l = 2,    ng = 2}"))
-    assert error.key == "point.bias.MP3.ng" and "must be 12" in error.reason
+    error = error_of(variant(tmp_path, "MA4  = {w = 4,    l = 2,    ng = 1}", "MA4  = {w = 4,    l = 2,    ng = 2}"))
+    assert error.key == "point.bias.MA6.ng" and "must be 12" in error.reason
 
 
-@pytest.mark.parametrize("new", ["MP3  = {w = 8,    l = 2,    ng = 2}", "MP3  = {w = 32,   l = 2,    ng = 8}"])
+@pytest.mark.parametrize("new", ["MA6  = {w = 8,    l = 2,    ng = 2}", "MA6  = {w = 32,   l = 2,    ng = 8}"])
 def test_ratio_at_the_limit(tmp_path, new):
-    spec.load(variant(tmp_path, MP3, new))
+    spec.load(variant(tmp_path, MA6, new))
 
 
 @pytest.mark.parametrize("reference, reason", [
-    ("MP3.w/",        "neither"),
-    ("MP3 w",         "neither"),
-    ("MP3.w*MP2.w",   "neither"),
+    ("MA6.w/",        "neither"),
+    ("MA6 w",         "neither"),
+    ("MA6.w*MA4.w",   "neither"),
     (" ",             "non-empty"),
-    ("MP9.w/MP2.w",   "MP9 is no device"),
-    ("MP3.w/MP9.w",   "MP9 is no device"),
-    ("MP3.nx/MP2.nx", "no size nx"),
-    ("MP3.w/MP3.w",   "two devices"),
+    ("MP9.w/MA4.w",   "MP9 is no device"),
+    ("MA6.w/MP9.w",   "MP9 is no device"),
+    ("MA6.nx/MA4.nx", "no size nx"),
+    ("MA6.w/MA6.w",   "two devices"),
     ("CDEC.w/CIN.w",  "two MOS devices"),
-    ("QR.nx/MP2.nx",  "two MOS devices"),
-    ("MP3.w/MP2.l",   "same size"),
-    ("MP3.l/MP2.l",   "add up over copies"),
+    ("Q1.nx/MA4.nx",  "two MOS devices"),
+    ("MA6.w/MA4.l",   "same size"),
+    ("MA6.l/MA4.l",   "add up over copies"),
 ])
 def test_garbled_reference(tmp_path, reference, reason):
-    error = error_of(variant(tmp_path, "point = \"MP3.w/MP2.w\"", f"point = \"{reference}\""))
-    assert error.key == "variables.mirror_ratio.point" and reason in error.reason
+    error = error_of(variant(tmp_path, "point = \"MA6.w/MA4.w\"", f"point = \"{reference}\""))
+    assert error.key == "variables.output_ratio.point" and reason in error.reason
+
+
+@pytest.mark.parametrize("new, fails", [
+    ("MA3  = {w = 20,   l = 2,    ng = 2}", False),
+    ("MA3  = {w = 20.5, l = 2,    ng = 2}", True),
+    ("MA3  = {w = 21,   l = 2,    ng = 2}", True),
+])
+def test_finger_width_past_the_model_range(tmp_path, new, fails):
+    path = variant(tmp_path, "MA3  = {w = 20,   l = 2,    ng = 4}", new)
+    if not fails:
+        spec.load(path)
+        return
+    error = error_of(path)
+    assert error.key == "point.bias.MA3.ng" and "at most 10 um a finger" in error.reason
+
+
+@pytest.mark.parametrize("length, fails", [(10, False), (10.5, True)])
+def test_mos_length_past_the_model_range(tmp_path, length, fails):
+    path = variant(tmp_path, "MA1A = {w = 1,    l = 10,   ng = 1}", f"MA1A = {{w = 1,    l = {length},   ng = 1}}")
+    if not fails:
+        spec.load(path)
+        return
+    error = error_of(path)
+    assert error.key == "point.bias.MA1A.l" and "above" in error.reason
 
 
 def test_direct_point_off_grid(tmp_path):
@@ -244,17 +268,17 @@ def test_direct_reference_to_no_device(tmp_path):
 @pytest.mark.parametrize("ratio", [2, 4, 8])
 def test_set_ratio_draws_copies(ratio):
     data = spec.load(CASE)
-    moved = spec.set_variable(data, "mirror_ratio", ratio)
-    assert moved["point"]["bias"]["MP3"] == {"w": 4 * ratio, "l": 2, "ng": ratio}
-    assert isinstance(moved["point"]["bias"]["MP3"]["ng"], int)
-    assert data["point"]["bias"]["MP3"] == {"w": 24, "l": 2, "ng": 6}
+    moved = spec.set_variable(data, "output_ratio", ratio)
+    assert moved["point"]["bias"]["MA6"] == {"w": 4 * ratio, "l": 2, "ng": ratio}
+    assert isinstance(moved["point"]["bias"]["MA6"]["ng"], int)
+    assert data["point"]["bias"]["MA6"] == {"w": 24, "l": 2, "ng": 6}
 
 
 def test_set_ratio_from_a_unit_of_two_fingers(tmp_path):
-    path = variant(tmp_path, "MP2  = {w = 4,    l = 2,    ng = 1}", "MP2  = {w = 4,    l = 1,    ng = 2}")
-    path.write_text(path.read_text().replace(MP3, "MP3  = {w = 24,   l = 1,    ng = 12}"))
-    moved = spec.set_variable(spec.load(path), "mirror_ratio", 4)
-    assert moved["point"]["bias"]["MP3"] == {"w": 16, "l": 1, "ng": 8}
+    path = variant(tmp_path, "MA4  = {w = 4,    l = 2,    ng = 1}", "MA4  = {w = 4,    l = 1,    ng = 2}")
+    path.write_text(path.read_text().replace(MA6, "MA6  = {w = 24,   l = 1,    ng = 12}"))
+    moved = spec.set_variable(spec.load(path), "output_ratio", 4)
+    assert moved["point"]["bias"]["MA6"] == {"w": 16, "l": 1, "ng": 8}
 
 
 @pytest.mark.parametrize("name, value, device, size", [
@@ -269,11 +293,11 @@ def test_set_direct_size(name, value, device, size):
 
 
 @pytest.mark.parametrize("name, value, key, reason", [
-    ("mirror_ratio", 2.5, "variables.mirror_ratio", "grid"),
-    ("mirror_ratio", 9, "variables.mirror_ratio", "above"),
-    ("mirror_ratio", 1, "variables.mirror_ratio", "below"),
-    ("mirror_ratio", "4", "variables.mirror_ratio", "number"),
-    ("mirror_ratio", True, "variables.mirror_ratio", "number"),
+    ("output_ratio", 2.5, "variables.output_ratio", "grid"),
+    ("output_ratio", 9, "variables.output_ratio", "above"),
+    ("output_ratio", 0, "variables.output_ratio", "below"),
+    ("output_ratio", "4", "variables.output_ratio", "number"),
+    ("output_ratio", True, "variables.output_ratio", "number"),
     ("rb_ohm", 80, "variables.rb_ohm", "seed input"),
     ("colour", 1, "variables.colour", "unknown"),
 ])
@@ -284,18 +308,18 @@ def test_set_variable_fails(name, value, key, reason):
 
 
 def test_set_ratio_past_the_device_limit(tmp_path):
-    path = variant(tmp_path, "MP2  = {w = 4,    l = 2,    ng = 1}", "MP2  = {w = 20,   l = 2,    ng = 1}")
-    path.write_text(path.read_text().replace(MP3, "MP3  = {w = 60,   l = 2,    ng = 3}"))
+    path = variant(tmp_path, "MA4  = {w = 4,    l = 2,    ng = 1}", "MA4  = {w = 40,   l = 2,    ng = 4}")
+    path.write_text(path.read_text().replace(MA6, "MA6  = {w = 120,  l = 2,    ng = 12}"))
     with pytest.raises(spec.SpecError) as caught:
-        spec.set_variable(spec.load(path), "mirror_ratio", 6)
-    assert caught.value.key == "point.bias.MP3.w" and "above" in caught.value.reason
+        spec.set_variable(spec.load(path), "output_ratio", 6)
+    assert caught.value.key == "point.bias.MA6.w" and "above" in caught.value.reason
 
 
 def test_set_ratio_to_part_of_a_finger(tmp_path):
     path = variant(tmp_path, "max = 8,    step = 1,    seed = 3,", "max = 8,    step = 0.5,  seed = 3,")
     with pytest.raises(spec.SpecError) as caught:
-        spec.set_variable(spec.load(path), "mirror_ratio", 2.5)
-    assert caught.value.key == "point.bias.MP3.ng" and "whole number" in caught.value.reason
+        spec.set_variable(spec.load(path), "output_ratio", 2.5)
+    assert caught.value.key == "point.bias.MA6.ng" and "whole number" in caught.value.reason
 
 
 # ---------------------------------------------------------------------------

@@ -38,7 +38,7 @@ let rfb_end_ff  = 1e15*(@xdut.xcore.xrfb:res_rppd[ca]*1e12*@n.xdut.xcore.xrfb.nr
 * r_dc and not r_ac, because r_ac leaves out the contact resistance
 let r_rdq_ohm   = @n.xdut.xcore.xrdq.nr1[r_dc]
 let r_rb_ohm    = @n.xdut.xcore.xrb.nr1[r_dc]
-let r_rsp_ohm   = @n.xdut.xcore.xrsp.nr1[r_dc]
+let r_rsp_ohm   = @n.xdut.xcore.xrsp1.nr1[r_dc] + @n.xdut.xcore.xrsp2.nr1[r_dc]
 
 * base divider
 let c_cb_ff     = 1e15*@c.xdut.xcore.xcb.c1[capacitance]

@@ -1,4 +1,6 @@
-# Fixed copy of spec/lna24.toml as it stood when the base divider was added.
+# Fixed copy of spec/lna24.toml as it stood when the base divider was added,
+# with the bias of the stack-current loop and its second stage drawn as six
+# copies of a 4 um unit.
 # The spec reader's tests edit this copy, so a move of the design point
 # leaves them alone.
 # ---------------------------------------------------------------------------
@@ -24,10 +26,9 @@ rb_ohm               = {min = 50,   max = 150,  step = 1,    seed = 75,  unit = 
 turns_ratio          = {min = 1.0,  max = 2.0,  step = 0.05, seed = 1.3, about = "voltage ratio T from primary to secondary", seed_input = true}
 stack_current_ua     = {min = 40,   max = 200,  step = 5,    seed = 90,  unit = "uA",  about = "current of Q1 and M1", seed_input = true}
 nx                   = {min = 2,    max = 10,   step = 2,    seed = 6,   about = "emitters of Q1, even", point = "Q1.nx"}
-nx_ref               = {min = 1,    max = 2,    step = 1,    seed = 1,   about = "emitters of the replica", point = "QR.nx"}
 m1_width_um          = {min = 5,    max = 40,   step = 1,    seed = 30,  unit = "um",  about = "width of M1", point = "M1.w"}
 m1_length_um         = {min = 0.13, max = 1,    step = 0.01, seed = 0.35, unit = "um", about = "length of M1", point = "M1.l"}
-mirror_ratio         = {min = 2,    max = 8,    step = 1,    seed = 3,   about = "replica current over reference current", point = "MP3.w/MP2.w"}
+output_ratio         = {min = 2,    max = 8,    step = 1,    seed = 3,   about = "second-stage PMOS of the error amplifier over its load", point = "MA6.w/MA4.w"}
 pulldown_width_um    = {min = 0.3,  max = 5,    step = 0.1,  seed = 0.5, unit = "um",  about = "width of the vbn pull-down", point = "MEN.w"}
 pullup_width_um      = {min = 0.3,  max = 5,    step = 0.1,  seed = 0.5, unit = "um",  about = "width of the g pull-up", point = "MPU.w"}
 
@@ -66,26 +67,44 @@ RB   = {w = 0.5,  l = 20,   b = 0}
 RDQ  = {w = 0.5,  l = 16,   b = 0}
 M1   = {w = 16,   l = 0.13, ng = 8}
 CSP  = {w = 36,   l = 36}
-RSP  = {w = 2,    l = 6,    b = 0}
+RSP1 = {w = 2,    l = 3.43, b = 0}
+RSP2 = {w = 2,    l = 2.57, b = 0}
+RSEN = {w = 0.5,  l = 40,   b = 0}
 CG   = {w = 8,    l = 8}
 RFB  = {w = 0.5,  l = 90,   b = 0}
 
 [point.bias]
 MIP  = {w = 1,    l = 0.13, ng = 1}
-MIN  = {w = 0.5,  l = 0.13, ng = 1}
-MN1  = {w = 4,    l = 2,    ng = 1}
-MN2  = {w = 32,   l = 2,    ng = 8}
-RREF = {w = 0.5,  l = 40,   b = 0}
-MP1  = {w = 4,    l = 2,    ng = 1}
-MP2  = {w = 4,    l = 2,    ng = 1}
-MP3  = {w = 24,   l = 2,    ng = 6}
-QR   = {nx = 1}
-CDEC = {w = 36,   l = 36}
+MIN  = {w = 0.3,  l = 1,    ng = 1}
+MIN2 = {w = 0.3,  l = 1,    ng = 1}
+MP1  = {w = 20,   l = 1,    ng = 4}
+RREF = {w = 0.5,  l = 80,   b = 0}
+MP2  = {w = 160,  l = 1,    ng = 32}
+MN1  = {w = 4,    l = 4,    ng = 1}
+MN2  = {w = 4,    l = 4,    ng = 1}
+MA1A = {w = 1,    l = 10,   ng = 1}
+MA1B = {w = 1,    l = 10,   ng = 1}
+MA2A = {w = 1,    l = 10,   ng = 1}
+MA2B = {w = 1,    l = 10,   ng = 1}
+MA3  = {w = 20,   l = 2,    ng = 4}
+MA4  = {w = 4,    l = 2,    ng = 1}
+MA5  = {w = 4,    l = 4,    ng = 1}
+MA6  = {w = 24,   l = 2,    ng = 6}
+MA7  = {w = 4,    l = 4,    ng = 1}
+RZ   = {w = 0.5,  l = 80,   b = 0}
+CC   = {w = 36,   l = 36}
+CDEC = {w = 25,   l = 25}
 MS1  = {w = 0.3,  l = 10,   ng = 1}
-MS2  = {w = 1,    l = 0.5,  ng = 1}
+MS2  = {w = 8,    l = 4,    ng = 2}
 MS3  = {w = 1,    l = 0.5,  ng = 1}
 MS4  = {w = 0.5,  l = 0.13, ng = 1}
+MFT  = {w = 2,    l = 1,    ng = 1}
+MSR  = {w = 2,    l = 0.5,  ng = 1}
+MSP  = {w = 2,    l = 0.5,  ng = 1}
+MSH  = {w = 2,    l = 0.5,  ng = 1}
 MC1  = {w = 0.5,  l = 0.13, ng = 1}
 MC2  = {w = 0.5,  l = 0.13, ng = 1}
+MC3  = {w = 0.5,  l = 0.13, ng = 1}
+MSO  = {w = 1,    l = 0.13, ng = 1}
 MEN  = {w = 0.5,  l = 0.13, ng = 1}
 MPU  = {w = 0.5,  l = 0.13, ng = 1}
