@@ -31,9 +31,9 @@ ROWS = {"iip3_dbm": ("iip3", "dBm"), "gain_db": ("gain", "dB"), "nf_db": ("noise
 NETLISTS = ("layout", "schematic")
 
 
-def read_values(path):
-    """Nominal figures by where, from the extracted rows of the values.csv of a
-    signoff run."""
+def values_rows(path):
+    """(line, row) of each row of the values.csv of a signoff run, whose fields
+    must match its header."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -41,12 +41,18 @@ def read_values(path):
     rows = list(csv.DictReader(text.splitlines()))
     if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
         raise ValueError(f"{path}: no rows with the columns row, where, value, unit and netlist")
-
-    found = {}
-    extracted = False
     for line, row in enumerate(rows, 2):
         if None in row or None in row.values():
             raise ValueError(f"{path}:{line}: the fields do not match the header")
+    return list(enumerate(rows, 2))
+
+
+def read_values(path):
+    """Nominal figures by where, from the extracted rows of the values.csv of a
+    signoff run."""
+    found = {}
+    extracted = False
+    for line, row in values_rows(path):
         if not row["where"].split():
             raise ValueError(f"{path}:{line}: {row['row']} has no where")
         if "sample" in row["where"]:

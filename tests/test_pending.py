@@ -50,7 +50,7 @@ def exists(kind, name):
     if kind == "view":
         return (ROOT / VIEWS[name]).exists()
     if kind == "study":
-        return (ROOT / "doc" / "studies" / f"{name}.rst").exists()
+        return (ROOT / "doc" / f"{name}.rst").exists()
     raise ValueError(f"unbuilt row of unknown kind {kind}")
 
 
