@@ -9,7 +9,9 @@ SIGNOFF  := signoff/lna24.toml
 
 export PDK := ihp-sg13g2
 
-SOURCES  := $(SPEC) $(wildcard khoret/*.py cells/*.j2 models/*.j2 benches/*.j2)
+# The crossings study renders nothing into build/, so an edit of it leaves the
+# netlists, the layout and the extraction standing.
+SOURCES  := $(SPEC) $(filter-out khoret/crossings.py,$(wildcard khoret/*.py cells/*.j2 models/*.j2 benches/*.j2))
 NETLISTS := build/cells/lna24.spice build/cells/lna24.json build/models/transformer.spice \
             $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 GDS      := build/gds/lna24.gds
@@ -20,7 +22,7 @@ BENCH    ?=
 CORNER   ?= tt
 SIM      ?= --schematic --samples 0
 
-.PHONY: all install kit netlists layout extract extract-c test check-layout signoff sim clean
+.PHONY: all install kit netlists layout extract extract-c test check-layout signoff sim loop crossings clean
 
 all: netlists layout
 
@@ -107,6 +109,16 @@ signoff: build/.rendered $(GDS) $(EXTRACTED)
 sim: build/.rendered $(EXTRACTED)
 	@test -n "$(BENCH)" || { echo "make: name the bench, e.g. make sim BENCH=ac CORNER=tt" >&2; exit 1; }
 	signoff sim $(SIGNOFF) $(BENCH) --corner $(CORNER) $(SIM)
+
+# Phase margin of the stack-current loop at every corner and temperature, on
+# the schematic, since the bench breaks the loop between core and bias cell.
+loop: build/.rendered | $(VENV)/.installed kit
+	$(VENV)/bin/python -m khoret.loop
+
+# The crossings study runs outside CI, on the extracted netlist: signoff sim at
+# the corners that the specification allows and the locked corners don't run.
+crossings: build/.rendered $(EXTRACTED) | $(VENV)/.installed kit
+	$(VENV)/bin/python -m khoret.crossings
 
 clean:
 	rm -rf build

@@ -272,13 +272,13 @@ will.
      - K 0.32 at ff with 7.5 mohm/sq windings
      - serious
      - winding resistance follows ``tm2_sheet``; the base path is damped at its cause by the base divider and the de-Q resistor of section 5
-     - ``stability_k`` row at ff; ``test_targets.py::test_stability_target``; ``test_targets.py::test_limits_hold_at_stated_k`` at k 0.6 and 0.8, ff and ss
+     - ``stability_k`` row; goal on ``spec.stability_k`` (at least 1.2); crossings study at k 0.6 and 0.8
    * - DR18
      - Mismatch at ss fails on the schematic
      - 12 of 40 samples below 12 dB at ss
      - serious
      - mismatch rows at every corner in the lock; gain target 12 dB plus three sigma
-     - ``gain_mc`` row at tt, ss and ff; ``test_targets.py::test_gain_above_floor_plus_three_sigma``, ``test_mismatch_samples_inside_limits``
+     - ``gain_mc`` row; goal on ``spec.gain_3sigma``
    * - DR19
      - The model's winding capacitance is low
      - 110 and 142 fF against Magic's 130 and 178 fF
@@ -302,13 +302,13 @@ will.
      - 100 ohm adds about 0.35 dB at ss
      - serious
      - no series resistor; a de-Q resistor across the secondary and a smaller Cb with Cbg to ``vss``
-     - ``noise_figure`` row at ss; ``test_targets.py::test_noise_figure_target``
+     - ``noise_figure`` row; goal on ``spec.noise_figure`` (at most 5.0 dB)
    * - DR23
      - 13.5 dB nominal leaves the 40-sample row near chance
      - 14 % chance that a fresh draw fails at ss
      - serious
      - nominal gain at least 12 dB plus three sigma at each corner, sigma measured on the extracted netlist
-     - ``test_targets.py::test_gain_above_floor_plus_three_sigma`` at tt, ss and ff
+     - goal on ``spec.gain_3sigma`` at the 15 points
    * - DR24
      - A flat 10 fF per-net budget can't hold where a MIM plate sits
      - a 1 pF plate puts 7.6 fF on its net
@@ -320,7 +320,7 @@ will.
      - the reference current rises about 18 % at ss
      - minor
      - headroom stated at ss, and the mirror ratio chosen so that 40 samples at ss stay under 300 uA
-     - ``supply_current`` and ``supply_current_mc`` rows; ``test_targets.py::test_mismatch_samples_inside_limits``
+     - ``supply_current`` and ``supply_current_mc`` rows
    * - DR26
      - signoff's half-capacitance check can't see a lost copy
      - the windings alone hold more than half
@@ -381,7 +381,7 @@ from ``signoff sim`` on that point.
      - 5.05 dB at ss on the schematic, before extraction
      - serious
      - Cbg, Rdq and RFB were moved on the extracted netlist against NF at ss and K at ff; with the wiring resistance and the via arrays of section 7 the target is missed (section 7, RC-4)
-     - ``noise_figure`` row; ``test_targets.py::test_noise_figure_target``
+     - ``noise_figure`` row; goal on ``spec.noise_figure``
    * - R3-3
      - ``sp`` is not near 1.05 V, which takes headroom from Q1
      - Rsp of 4 squares drops 0.22 V at 211 uA, and M1 at 8 um needs 0.55 to 0.65 V
@@ -551,7 +551,7 @@ copy with the one change that the row names.
      - 5.09 dB against 5.0 dB, 0.09 dB above the capacitance-only point of the earlier layout, mostly from the wider metal of the via arrays
      - minor (the specification's 5.5 dB holds)
      - not fixed: Cbg 10 um (5.00 dB, K 1.21 at ff), RREF 36.5 um (5.00 dB, 382 uA at ff and 125 C), RREF 36 um (4.98 dB, K 0.99 at ff with k 0.6) and mirror ratio 6 (4.85 dB, 421 uA, S11 -11.7 dB at ff) each trade the target for K, the stated-k case or the supply current
-     - ``test_targets.py::test_noise_figure_target`` (listed miss)
+     - goal on ``spec.noise_figure``, met after the change of section 8
    * - RC-5
      - signoff rewrites an extracted netlist and moves its ``.if`` lines to the top
      - a netlist with one ``.if`` branch per style took the ``.else`` branch at every corner
@@ -559,3 +559,148 @@ copy with the one change that the row names.
      - each wiring element carries its typ value and a scale per style, selected by ``via_cut``; a ``via_cut`` of no style stops ngspice
      - ``test_extract.py::test_ngspice_takes_the_style_of_via_cut``
 
+8 Review of the fourth change: the stack-current loop
+======================================================
+
+The crossings run found the supply current over its limit at ff and 125 C,
+and the plan replaced the replica bias by a DC loop that holds the drop
+across part of Rsp against a reference drop. A first version of the change
+fed a degenerated replica HBT from a mirror of the reference and a trim
+device driven by a one-stage amplifier. It was reviewed by a reviewer who
+had only the requirements and the changed plan, on a transistor-level
+version of its own (rows R1 to R11). Its findings changed the design to the
+one that was built, which was reviewed again in the same way (rows S1 and
+after). The second review saw the built design with CC of 28 um, Cbg of 11 um and the input pair at 20 um long, and the rows S2 and S7 changed those. The figures of the fixes come from ``signoff sim`` and ``make loop``
+on the schematic, and from ``signoff run`` on the R and C netlist where a
+row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 28 7 20 20
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The coarse feed can't stay below the replica's need and also bring most of the stack
+     - the need spreads from 3.11 to 3.63 times the reference current; a coarse feed 2 % over the need rails the trim and runs 343 uA at ff and 125 C
+     - serious
+     - no replica and no coarse feed; the second stage of the amplifier drives ``vbn`` and Q1's base through Rb directly
+     - ``test_loop.py::test_sensed_drop_follows_the_reference`` at the 15 points; ``supply_current`` and ``supply_current_mc`` rows
+   * - R2
+     - The loop gain collapses where the trim carries little current
+     - 1.7 at ff and 125 C with 0.26 uA of trim (sample 73)
+     - serious
+     - no trim device; the loop gain at low frequency is 36 to 60 dB at every point
+     - ``test_loop.py::test_loop_margins_at_every_corner`` (at least 30 dB and 45 degrees); ``make loop``
+   * - R3
+     - Turn-on is slow and overshoots at enable
+     - the stack settles within 10 % in 0.60 to 1.05 us and peaks at 3.2 to 6.6 times its final value
+     - serious
+     - the second stage's input is held at ``vss`` while disabled, which leaves the Miller capacitor near its operating charge, and the reference is small enough to start in about 0.1 us; turn-on is 0.29 to 1.02 us on the R and C netlist. The overshoot is not fixed (row S4)
+     - ``turn_on`` row; ``test_bias.py::test_enable_overshoot_stays_under_twice_the_final_current`` (listed miss)
+   * - R4
+     - The amplifier has either headroom or low offset at a common mode near ``vdd``
+     - a 4/8 pair keeps 0.043 V of drain-source voltage at -40 C and reads the Rsp drop up to 18.6 % high
+     - serious
+     - a long narrow pair (1/20) in strong inversion keeps its tail low, and a second stage matched to the load's current density leaves a systematic offset of 1.7 mV at most
+     - ``test_loop.py::test_sensed_drop_follows_the_reference`` (2 mV at the 15 points); ``supply_current_mc`` row
+   * - R5
+     - The reference drop carries a MOS-corner term through the NMOS copies
+     - the tap sink copies 2.46 to 2.87 times the reference current instead of 2; ff over ss at 125 C is 1.30 to 1.42
+     - moderate
+     - the drop is taken across the PMOS multiplier's own resistor from ``vdd``, with no copy; ff over ss at 125 C is 1.28, of which 1.22 is the rppd corner
+     - ``supply_current`` and ``noise_figure`` rows; crossings study
+   * - R6
+     - The supply budget fails at ff and 125 C over the mismatch samples
+     - 18 of 200 samples above 300 uA
+     - serious
+     - the bias takes about 13 uA without the replica; 274.0 uA at ff and 125 C and 289.8 uA at most over the 600 samples of ``signoff run``
+     - ``supply_current`` and ``supply_current_mc`` rows
+   * - R7
+     - Cb and Cbg sit on ``vbn`` below 55 MHz, so the second pole of the loop is low
+     - 3.5 MHz with 15 kohm at ``vbn``; 30 to 37 degrees with CDEC of 10 pF
+     - moderate
+     - Miller compensation (CC about 1.9 pF with RZ about 42 kohm) and CDEC of about 0.9 pF; least phase margin 71.8 degrees at ff and -40 C
+     - ``test_loop.py::test_loop_margins_at_every_corner``; ``make loop``
+   * - R8
+     - The tap sink and tail leak while disabled
+     - 0.38 to 3.9 uA at ff and 125 C
+     - moderate (stretch row)
+     - every path of the bias cell has a switch at its ``vdd`` and its ``vss`` end, and the wide PMOS devices sit in wells on the switched nets
+     - ``off_current`` row; ``off`` bench of the crossings study at ff and 125 C
+   * - R9
+     - The kit's PSP model gives a wide single finger about the current of a 10 um one
+     - 26 um in one finger gives 1.565 uA against 3.97 uA with three fingers
+     - moderate
+     - every MOS finger of the bias is at most 5 um; the spec reader does not check the finger width
+     - not covered by a check
+   * - R10
+     - The least current is at -40 C, where NF and gain were not run
+     - 120 uA at ss and -40 C
+     - minor
+     - every binding row runs at -40, 27 and 125 C; NF at -40 C is 2.3 to 2.9 dB
+     - ``noise_figure`` and ``gain`` rows
+   * - R11
+     - Text and sizing errors of the first version
+     - two copies named as one, a budget sum of 270 uA given as 272
+     - minor
+     - the plan's section was rewritten for the built design
+     - none needed
+   * - S1
+     - Turn-on misses 2 us at -40 C, because the first stage's output floats while disabled
+     - 3.1 us to within 20 % of the final current at ss and -40 C, with Miller capacitor hung from the floating node
+     - serious
+     - the Miller capacitor hangs from ``o1`` behind the switch MSO, and ``o1`` and ``vbn`` are held at ``vss`` while disabled, so the capacitor starts at the same charge after a short or a long disable
+     - ``turn_on`` row at the 15 points; a re-enable after a short disable is not run
+   * - S2
+     - The phase margin falls below 45 degrees, and nothing checks it
+     - 31.4 degrees at ff and -40 C with the reviewer's core (Cb and Cbg 1.95 pF)
+     - serious
+     - CC raised to 36 um (about 1.9 pF); with the block's own base divider the least margin is 71.8 degrees at ff and -40 C; the loop margins are a project check
+     - ``test_loop.py::test_loop_margins_at_every_corner``, ``test_margin_macro_against_a_two_pole_loop``; ``make loop``
+   * - S3
+     - The off current misses the stretch row at ff and 125 C
+     - 100.6 nA, 52.7 nA of it gate tunnelling of the input pair, whose gates sit at ``vdd`` while disabled
+     - moderate (stretch row)
+     - not fixed: a switch at each input gate would sit in the loop's sensing path; 8.56 nA at the locked stretch point (ss_lowres, 125 C)
+     - ``off_current`` row; row ``khoret:crossings:ff_high_passives_hot`` of the open items
+   * - S4
+     - The stack current overshoots at enable
+     - 663 uA at ff and 125 C, 2.5 times its final value, for 0.26 us
+     - moderate
+     - not fixed: the tries are in the open items
+     - ``test_bias.py::test_enable_overshoot_stays_under_twice_the_final_current`` (listed misses)
+   * - S5
+     - The input pair sits at the edge of saturation at -40 C, and the base current costs offset
+     - first-stage gain of 7.4 at -40 C; 1.96 mV of offset at ss_lowres and 125 C
+     - moderate
+     - not fixed: a folded first stage would need its own review; the sensed drop stays within 2 mV of the reference at every point
+     - ``test_loop.py::test_sensed_drop_follows_the_reference``; ``supply_current`` and ``noise_figure`` rows
+   * - S6
+     - The reference drop carries the drain mismatch of MN1 and MN2
+     - MP1 carries 1.12 to 1.24 times MP2's current, so the drop is 7.6 to 13.4 % above n VT ln 8
+     - minor
+     - not fixed: the error is inside the supply and noise rows at every corner
+     - ``supply_current``, ``supply_current_mc`` and ``noise_figure`` rows
+   * - S7
+     - The input pair's length lies outside the model's range
+     - 20 um against the PSP card's 0.13 to 10 um
+     - minor
+     - each input device is two 1/10 halves in series, MS1 is 10 um long, and the spec reader refuses a MOS length over 10 um and a finger over 10 um wide
+     - ``test_spec.py::test_mos_length_past_the_model_range``, ``test_finger_width_past_the_model_range``
+   * - S8
+     - The plan's budget and fault sections still describe the replica
+     - "Replica and reference current 35 uA" in the budgets, the replica charging ``vbn`` in the fault section
+     - minor
+     - the README describes the built bias; the plan's text is not the project's
+     - none
+   * - S9
+     - The loop moves the stack current after the two tones of the IIP3 bench start
+     - 6.3 % lower at 0.2 us with two tones of -15 dBm at tt and 27 C
+     - minor
+     - not fixed: the bench's window starts 100 ns after the tones, and IIP3 is a stretch row
+     - ``iip3`` row

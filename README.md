@@ -12,11 +12,18 @@ L-match (Chapter 3, section 3.1) whose shunt inductor is the transformer
 primary. The secondary drives the gate of the stacked PMOS M1 through Cg and
 the base of Q1 through a capacitive divider, Cb from the secondary and Cbg to
 `vss`, which keeps the base impedance low and capacitive up to 10 GHz. A
-resistor Rdq across the secondary lowers its Q. The block has its own
-constant-gm bias with a replica npn13G2 and an enable input that turns the
-reference, mirrors and signal path off. The reference resistor returns to the
-inverted enable, so the disabled reference NMOS sees no drain-source voltage
-and does not leak.
+resistor Rdq across the secondary lowers its Q.
+
+The stack current is set by a DC loop. Rsp is split into RSP1 and RSP2, and
+a two-stage error amplifier holds the drop across RSP1 equal to the drop
+across the resistor of a PMOS beta multiplier in weak inversion, which also
+hangs from `vdd`. The amplifier drives Q1's base through Rb, with no replica
+HBT, so the stack current is n VT ln 8 over RSP1. It is proportional to
+absolute temperature, which keeps Q1's gm and the input match steady from
+-40 to 125 C, and it follows only the sheet-resistance corner of RSP1 and the
+MOS corner of the multiplier, not Q1's area draw. While `en` is low, switches cut
+the reference and the amplifier from `vdd` and `vss`, and pull-downs hold
+`vbn` at `vss` and `g` at `vdd`.
 
 The ports are listed below, in the order of the `.subckt` line.
 
@@ -37,63 +44,67 @@ Open items, including every row that is not met yet, are in `signoff/pending`.
 
 Every row of the specification is judged on the R and C netlist that
 `make extract` writes (section 2.1), at the five locked corners and at -40,
-27 and 125 C at each. The first table below gives the worst of the fifteen
-points for each row, on the capacitance-only netlist of the same layout and
-on the R and C netlist. The R and C column comes from `signoff run
-signoff/lna24.toml` (its figures are in `build/signoff/lna24/spec/values.csv`),
-and the capacitance-only column from `make extract-c` and `signoff sim
-signoff/lna24.toml dc ac noise sp ton iip3 off --corner
-tt,ss,ff,ss_lowres,ff_highres --samples 0 -D
-netlist=build/extracted/lna24_c.spice`. The stretch rows run at each corner's
-own temperature.
+27 and 125 C at each. The tables below come from `signoff run
+signoff/lna24.toml` on this layout (its figures are in
+`build/signoff/lna24/spec/values.csv`). The first gives the worst of the
+fifteen points for each row. The stretch rows run at each corner's own
+temperature.
 
-| Figure | C only, worst | R and C, worst | Point of the R and C worst | Limit |
-|---|---|---|---|---|
-| supply current | 354.3 uA | 359.2 uA | ff, 125 C | <= 300 uA |
-| gain at 2.44 GHz | 13.32 dB | 13.34 dB | ss, 125 C | >= 12 dB |
-| noise figure | 5.09 dB | 5.09 dB | ss, 125 C | <= 5.5 dB |
-| worst S11 in band | -13.8 dB | -13.6 dB | ff, 125 C | <= -10 dB |
-| turn-on | 0.215 us | 0.218 us | ss, -40 C | <= 2 us |
-| least K | 1.31 | 1.35 | ff, -40 C | >= 1 |
-| greatest delta | 0.84 | 0.84 | ss_lowres, -40 C | <= 1 |
-| IIP3 (stretch) | -14.84 dBm | -14.48 dBm | ff_highres | >= -15 dBm |
-| off current (stretch) | 7.48 nA | 7.48 nA | ss | <= 50 nA |
+| Figure | Worst | Point of the worst | Limit |
+|---|---|---|---|
+| supply current | 274.0 uA | ff, 125 C | <= 300 uA |
+| supply current, 600 mismatch samples | 289.8 uA | ff, 125 C | <= 300 uA |
+| gain at 2.44 GHz | 13.65 dB | ss, 125 C | >= 12 dB |
+| gain, 600 mismatch samples | 13.11 dB | ss, 125 C | >= 12 dB |
+| noise figure | 4.95 dB | ss, 125 C | <= 5.5 dB |
+| worst S11 in band | -15.0 dB | ss, -40 C | <= -10 dB |
+| turn-on | 1.02 us | ff_highres, 125 C | <= 2 us |
+| least K | 1.29 | ff, -40 C | >= 1 |
+| greatest delta | 0.84 | ss_lowres, -40 C | <= 1 |
+| IIP3 (stretch) | -15.26 dBm, missed | ff_highres | >= -15 dBm |
+| off current (stretch) | 8.56 nA | ss_lowres | <= 50 nA |
 
-The second table gives the same runs at each corner's own temperature (tt
-at 27 C, ss and ss_lowres at 125 C, ff and ff_highres at -40 C), C for
-capacitance only and RC for the R and C netlist.
+The second table gives the same run at each corner's own temperature (tt at
+27 C, ss and ss_lowres at 125 C, ff and ff_highres at -40 C).
 
-| Figure | tt C | tt RC | ss C | ss RC | ff C | ff RC | ss_lowres C | ss_lowres RC | ff_highres C | ff_highres RC |
-|---|---|---|---|---|---|---|---|---|---|---|
-| supply current (uA) | 219.5 | 222.3 | 233.5 | 235.7 | 208.7 | 211.8 | 300.3 | 303.2 | 162.5 | 165.5 |
-| gain at 2.44 GHz (dB) | 15.43 | 15.47 | 13.32 | 13.34 | 16.76 | 16.81 | 14.86 | 14.87 | 15.40 | 15.49 |
-| noise figure (dB) | 3.38 | 3.38 | 5.09 | 5.09 | 2.34 | 2.34 | 4.28 | 4.28 | 2.73 | 2.73 |
-| worst S11 in band (dB) | -16.2 | -16.1 | -15.4 | -15.4 | -14.2 | -14.0 | -16.2 | -16.0 | -15.1 | -15.0 |
-| turn-on (us) | 0.163 | 0.164 | 0.179 | 0.181 | 0.146 | 0.148 | 0.149 | 0.149 | 0.193 | 0.196 |
-| least K (ratio) | 1.52 | 1.54 | 1.78 | 1.81 | 1.31 | 1.35 | 1.71 | 1.73 | 1.36 | 1.38 |
-| greatest delta (ratio) | 0.81 | 0.80 | 0.75 | 0.75 | 0.83 | 0.83 | 0.82 | 0.82 | 0.79 | 0.79 |
-| IIP3 (stretch) (dBm) | -11.43 | -11.16 | -7.82 | -7.58 | -13.31 | -13.08 | -6.70 | -6.49 | -14.84 | -14.48 |
-| off current (stretch) (nA) | 0.45 | 0.45 | 7.48 | 7.48 | 0.36 | 0.36 | 7.48 | 7.48 | 0.36 | 0.36 |
+| Figure | tt | ss | ff | ss_lowres | ff_highres |
+|---|---|---|---|---|---|
+| supply current (uA) | 181.9 | 211.7 | 164.0 | 259.9 | 132.9 |
+| gain at 2.44 GHz (dB) | 15.21 | 13.65 | 16.33 | 14.90 | 15.03 |
+| noise figure (dB) | 3.41 | 4.95 | 2.43 | 4.21 | 2.80 |
+| worst S11 in band (dB) | -16.6 | -15.3 | -15.7 | -15.6 | -15.5 |
+| turn-on (us) | 0.448 | 0.891 | 0.396 | 0.320 | 0.475 |
+| least K (ratio) | 1.56 | 1.83 | 1.29 | 1.73 | 1.40 |
+| greatest delta (ratio) | 0.80 | 0.74 | 0.84 | 0.81 | 0.79 |
+| IIP3 (stretch) (dBm) | -11.47 | -6.99 | -13.66 | -5.52 | -15.26 |
+| off current (stretch) (nA) | 1.45 | 8.56 | 0.78 | 8.56 | 0.78 |
 
-The supply current is over its limit at ff and at ss_lowres, both at 125 C,
-and over 40 mismatch samples at every corner's 125 C. The bias copies the
-current of a replica HBT, which follows temperature, the resistor corner and
-the kit's per-device area draw, so both supply rows stay in
-`signoff/pending` until the bias is redesigned. Over the 600 samples of
-`signoff run` the least gain is 12.60 dB, at ss and 125 C, with a sigma of
-0.43 dB there.
+The supply current is highest where the rppd sheet is low (ff and ss_lowres)
+and at 125 C, because the stack current is n VT ln 8 over RSP1. ff draws 1.29
+times the current of ss at 125 C, 1.22 of it from the rppd corner and the
+rest from the multiplier's MOS corner. The 40-sample sigma at ff and 125 C
+is about 7 uA, mostly the error amplifier's input pair and load. The
+IIP3 stretch row is missed by 0.26 dB at ff_highres and -40 C, where the
+proportional-to-temperature current is lowest (132.9 uA), and gates
+nothing.
 
-The design's own targets (nominal gain at least 12 dB plus three mismatch
-sigma at every temperature, NF at most 5.0 dB, S11 at most -12 dB, K at least
-1.2, each at its worst temperature of tt, ss and ff) are held by
-`tests/test_targets.py`. All hold but NF at ss, which is 5.09 dB at 125 C
-and stands as a listed miss. The via arrays and wider RF metal of the layout
-cost 0.08 dB of it against the earlier layout, and the wiring resistance
-0.01 dB. The levers measured each trade the target for K, for the stated-k
-case or for supply current (design review table, section 7). With the
-transformer's stated k moved from 0.7 to 0.6 and 0.8, every binding row
-still holds at ff and ss on the R and C netlist
-(`pytest tests/test_targets.py -k stated_k`).
+The loop's margins come from `make loop`, which breaks the loop at the
+`sense` input of the amplifier on the schematic at the fifteen points. The
+least phase margin is 71.8 degrees, at ff and -40 C, where the unity-gain
+frequency is highest. The low-frequency loop gain is 36 to 58 dB. The
+second stage starts from `vss` at the enable edge, so the block turns on in
+at most 1.02 us, but the stack current first overshoots to 2 to 4 times its
+final value (`tests/test_bias.py`, listed as misses in `signoff/pending`).
+
+The design's own targets are `[[goal]]` entries of `signoff/lna24.toml`:
+the mean gain of the 40 samples less three sigma at least 12 dB at every
+point (12.79 dB at ss and 125 C, from the stretch row `gain_3sigma` on the
+same runs as `gain_mc`), NF at most 5.0 dB (4.95 dB), S11 at most -12 dB
+(-15.0 dB) and K at least 1.2 (1.29). All four hold in the same run. The
+stated coupling of the transformer (0.6 and 0.8) and the winding Q (0.7
+and 1.5 times) are crossed with the worst corners in the crossings study
+(`make crossings`, doc/crossings.rst), and the cases that miss a row there
+are rows of `signoff/pending`.
 
 Each RF net's series resistance runs from its device pin to the farthest
 terminal of its route (MIM plates, the transformer pin, the HBT, M1 and the
@@ -108,11 +119,12 @@ capacitance, and coupling between RF nets is at most 2.52 fF (`b` to `e`).
 |----------|-----------|-----------|--------------|-------------|----------|------------|----------|
 | `rf_in`  | 0.046 ohm | 0.040 ohm | 0.5 ohm      | none        | 4.28 fF  | 0          | printed  |
 | `e`      | 0.758 ohm | 0.494 ohm | 1 ohm        | none        | 15.56 fF | 29.25 fF   | printed  |
-| `sp`     | 1.197 ohm | 0.675 ohm | 3 ohm        | 5.29 ohm    | 12.51 fF | 0          | 20 fF    |
-| `b`      | 3.137 ohm | 2.129 ohm | 5 ohm        | 2.06 ohm    | 8.82 fF  | 0          | 10 fF    |
-| `s`      | 0.632 ohm | 0.525 ohm | 5 ohm        | 2.67 ohm    | 7.97 fF  | 3.23 fF    | printed  |
+| `sp`     | 1.197 ohm | 0.675 ohm | 3 ohm        | 5.29 ohm    | 12.43 fF | 0          | 20 fF    |
+| `mid`    | 0.102 ohm | 0.082 ohm | 3 ohm        | 0.05 ohm    | 1.20 fF  | 0          | printed  |
+| `b`      | 3.135 ohm | 2.127 ohm | 5 ohm        | 2.06 ohm    | 8.98 fF  | 0          | 10 fF    |
+| `s`      | 0.632 ohm | 0.525 ohm | 5 ohm        | 2.67 ohm    | 7.95 fF  | 3.23 fF    | printed  |
 | `rf_out` | 1.143 ohm | 0.662 ohm | 5 ohm        | 0.50 ohm    | 5.36 fF  | 0          | 10 fF    |
-| `g`      | 3.371 ohm | 1.675 ohm | 10 ohm       | 6.95 ohm    | 9.51 fF  | 0          | 10 fF    |
+| `g`      | 3.371 ohm | 1.675 ohm | 10 ohm       | 6.95 ohm    | 9.49 fF  | 0          | 10 fF    |
 
 Q1's emitter path, from its emitter pin to LA, is 0.437 ohm at typ in the
 netlist against 0.385 ohm counted from its drawn cuts (144, 279, 252 and 51
@@ -127,8 +139,8 @@ tone sits at 2.384 GHz, where the trapezoidal rule at that step makes the
 circuit answer as it does at 2.44 GHz, so the settled envelope agrees with
 the `.ac` gain within 0.004 dB. The window ends 2 us after the edge, and
 the measure fails a run whose envelope at the end is more than 0.1 dB from
-the final gain, so a block whose turn-on exceeds about 1 us fails the row
-rather than passes it. IIP3 comes from tones at 2.43 and 2.45 GHz at -50 and
+the final gain, so a block that has not settled by the end of the window
+fails the row rather than passes it. IIP3 comes from tones at 2.43 and 2.45 GHz at -50 and
 -45 dBm each (`benches/iip3.sp.j2`, `python3 -m khoret.measure iip3`), fitted
 at whole-period bins of a 100 ns window after 100 ns of settling, and is the
 lower of the two sides. The slopes between the two powers are checked
@@ -143,21 +155,21 @@ gain over (F - 1) times the DC power (mW), is given below for the same
 R and C run, each corner at its own temperature. It comes from `python3 -m khoret.merit
 build/signoff/lna24/spec/values.csv signoff/lna24.limits.toml` after
 `signoff run`. The thesis's current-reuse LNA reaches 10.4 at 30 uW. lna24
-draws about nine times that power, which accounts for most of the
+draws about seven times that power, which accounts for most of the
 difference.
 
 | Corner     | Gain     | NF      | IIP3       | Power    | FOM  |
 |------------|----------|---------|------------|----------|------|
-| tt         | 15.47 dB | 3.38 dB | -11.16 dBm | 266.8 uW | 1.45 |
-| ss         | 13.34 dB | 5.09 dB | -7.58 dBm  | 282.9 uW | 1.29 |
-| ff         | 16.81 dB | 2.34 dB | -13.08 dBm | 254.2 uW | 1.88 |
-| ss_lowres  | 14.87 dB | 4.28 dB | -6.49 dBm  | 363.8 uW | 2.03 |
-| ff_highres | 15.49 dB | 2.73 dB | -14.48 dBm | 198.6 uW | 1.22 |
+| tt         | 15.21 dB | 3.41 dB | -11.47 dBm | 218.3 uW | 1.57 |
+| ss         | 13.65 dB | 4.95 dB | -6.99 dBm  | 254.1 uW | 1.78 |
+| ff         | 16.33 dB | 2.43 dB | -13.66 dBm | 196.8 uW | 1.92 |
+| ss_lowres  | 14.90 dB | 4.21 dB | -5.52 dBm  | 311.9 uW | 3.05 |
+| ff_highres | 15.03 dB | 2.80 dB | -15.26 dBm | 159.5 uW | 1.16 |
 
 The planted fault that widens the enable pull-down tenfold is not caught,
 as the plan predicts. The pull-down is off while the block is enabled, and
 the turn-on time stays the same to six digits at every corner, so the fault
-is listed as a miss in `signoff/pending`. The layout measures 194,578 um2 in
+is listed as a miss in `signoff/pending`. The layout measures 206,900 um2 in
 its bounding box (`signoff run`).
 
 ## 2 Set-up and use
@@ -183,7 +195,9 @@ can't see. The targets are file-based, so a second call does nothing until a
 source changes. `make sim BENCH=ac CORNER=ss` runs one bench on the
 schematic at one corner and its three temperatures, `SIM='--samples 0'` runs
 it on the extracted netlist, and `SIM='--samples 40'` adds the mismatch
-samples. `.ci/run` builds from a clean clone, runs the tests and the
+samples. `make loop` prints the stack-current loop's phase margin, unity-gain
+frequency and loop gain at the fifteen points, and `make crossings` runs the
+crossings study of doc/crossings.rst, both outside CI. `.ci/run` builds from a clean clone, runs the tests and the
 sign-off, and prints the open items and its own run time.
 
 ### 2.1 Extraction
