@@ -58,7 +58,7 @@ def test_start_up_branch_is_off_when_running(build, tmp_path, name, temp):
 def test_start_up_branch_with_a_weak_detector_stays_on(build, tmp_path):
     out, corners = build
     text = (out / "cells" / "lna24.spice").read_text()
-    weak = re.sub(r"^(XMS2 .*)w=8u l=4u ng=2", r"\1w=0.3u l=20u ng=1", text, flags=re.M)
+    weak = re.sub(r"^(XMS2 .*)w=8u l=4u ng=1", r"\1w=0.3u l=10u ng=1", text, flags=re.M)
     assert weak != text
     cells = tmp_path / "weak.spice"
     cells.write_text(weak)
