@@ -38,7 +38,7 @@ and set of benches, on 3 cores and without mismatch samples, with ``--out``
 folders under ``build/crossings/runs/``. The figures are read from the
 ``values.csv`` that each run leaves. The table is written to
 ``build/crossings/table.rst`` and printed. The run of section 3 took
-3.8 min, beside a full sign-off run on the same machine.
+2.3 min on 2 cores.
 
 A case fails when a figure that its benches should give is missing,
 unreadable, repeated, not finite, on another netlist or in another unit, and
@@ -134,41 +134,41 @@ ss_hot_high_k_high_q      ss   wcs  wcs  wcs  ss      9.67           x 1.5  0.8 
 The table below comes from ``make crossings`` on the R and C netlist of
 ``make extract``, for the design with the stack-current loop. The study
 printed it as the line "Crossings of lna24 on build/extracted/lna24.spice
-(fingerprint 794524632bb5) by python -m khoret.crossings, 27 cases in
-3.8 min." The fingerprint is the first twelve hex digits of the SHA-256 of
+(fingerprint 3aaff42a24c1) by python -m khoret.crossings, 27 cases in
+2.3 min." The fingerprint is the first twelve hex digits of the SHA-256 of
 the netlist and the transformer model. The conditions of each case are those
 of section 2, and two dashes mark a bench that a case does not run.
 
 ========================  ========  =========  =======  ========  =====  =====  ========  ========  ==========================================
 Case                      Idd (uA)  Gain (dB)  NF (dB)  S11 (dB)  K      delta  ton (us)  off (nA)  Misses
 ========================  ========  =========  =======  ========  =====  =====  ========  ========  ==========================================
-ss_cold                   125.5     14.17      3.05     -15.0     1.511  0.793  0.429     --        none
-ss_hot                    211.7     13.65      4.95     -15.3     1.830  0.745  --        --        none
-ff_hot_1v08               267.6     15.73      3.94     -15.3     1.631  0.815  --        --        none
-ff_hot_1v14               270.9     15.89      3.92     -15.2     1.616  0.816  --        --        none
-ss_low_passives_hot       259.9     14.90      4.21     -15.6     1.731  0.813  --        --        none
-ss_low_passives_cold      154.8     15.50      2.66     -16.3     1.445  0.838  --        --        none
-ff_high_passives_hot      223.5     14.72      4.64     -15.5     1.664  0.747  --        74.97     off_current (stretch) 74.97 nA, at most 50
-ff_high_passives_cold     132.9     15.03      2.80     -15.5     1.403  0.792  --        --        none
-tt_low_passives_hot       266.6     15.49      4.06     -15.6     1.662  0.816  --        --        none
-tt_low_passives_cold      159.7     15.92      2.54     -16.0     1.368  0.838  --        --        none
-tt_high_passives_hot      217.0     14.21      4.80     -15.5     1.738  0.746  --        --        none
-tt_high_passives_cold     129.5     14.61      2.92     -15.3     1.454  0.792  --        --        none
-ss_fast_hbt_hot           212.7     14.30      4.75     -15.8     1.683  0.748  --        --        none
-ss_fast_hbt_cold          125.9     14.73      2.88     -15.7     1.402  0.795  --        --        none
-ff_slow_hbt_hot           273.1     15.37      4.10     -15.0     1.697  0.812  --        --        none
-ff_slow_hbt_cold          163.9     15.75      2.59     -15.5     1.403  0.835  --        --        none
-ff_cold_high_q_high_rppd  134.2     15.57      2.44     -18.5     0.892  0.862  --        --        stability_k 0.892, at least 1
-ff_cold_high_q            164.0     16.37      2.34     -15.8     0.896  0.845  --        --        stability_k 0.8955, at least 1
-ss_hot_low_q              211.7     13.42      5.43     -15.5     2.039  0.711  --        --        none
-ff_cold_low_k_low_q       164.0     16.57      2.62     -18.3     1.435  0.833  --        --        none
-ff_cold_low_k_high_q      164.0     16.70      2.40     -18.9     0.685  0.850  --        --        stability_k 0.6853, at least 1
-ff_cold_high_k_low_q      164.0     15.95      2.50     -13.6     1.837  0.824  --        --        none
-ff_cold_high_k_high_q     164.0     16.05      2.33     -13.6     1.188  0.841  --        --        none
-ss_hot_low_k_low_q        211.7     13.68      5.61     -18.8     1.748  0.714  --        --        noise_figure 5.606 dB, at most 5.5
-ss_hot_low_k_high_q       211.7     14.14      4.64     -18.3     1.544  0.781  --        --        none
-ss_hot_high_k_low_q       211.7     13.14      5.32     -13.4     2.596  0.706  --        --        none
-ss_hot_high_k_high_q      211.7     13.46      4.55     -12.7     2.168  0.770  --        --        none
+ss_cold                   125.5     14.17      3.04     -15.0     1.517  0.793  0.488     --        none
+ss_hot                    211.8     13.65      4.95     -15.2     1.836  0.745  --        --        none
+ff_hot_1v08               267.8     15.73      3.94     -15.3     1.637  0.815  --        --        none
+ff_hot_1v14               271.2     15.89      3.92     -15.2     1.622  0.816  --        --        none
+ss_low_passives_hot       260.2     14.90      4.21     -15.6     1.736  0.813  --        --        none
+ss_low_passives_cold      155.0     15.51      2.66     -16.3     1.444  0.838  --        --        none
+ff_high_passives_hot      223.5     14.72      4.64     -15.5     1.671  0.747  --        74.33     off_current (stretch) 74.33 nA, at most 50
+ff_high_passives_cold     132.9     15.03      2.80     -15.5     1.410  0.792  --        --        none
+tt_low_passives_hot       266.9     15.50      4.06     -15.5     1.668  0.816  --        --        none
+tt_low_passives_cold      159.9     15.93      2.54     -16.0     1.368  0.838  --        --        none
+tt_high_passives_hot      217.1     14.21      4.80     -15.5     1.745  0.746  --        --        none
+tt_high_passives_cold     129.5     14.61      2.92     -15.3     1.460  0.792  --        --        none
+ss_fast_hbt_hot           212.9     14.30      4.75     -15.8     1.690  0.748  --        --        none
+ss_fast_hbt_cold          125.9     14.73      2.88     -15.7     1.408  0.795  --        --        none
+ff_slow_hbt_hot           273.4     15.38      4.10     -15.0     1.703  0.812  --        --        none
+ff_slow_hbt_cold          164.0     15.76      2.59     -15.5     1.403  0.835  --        --        none
+ff_cold_high_q_high_rppd  134.3     15.57      2.43     -18.5     0.891  0.862  --        --        stability_k 0.8913, at least 1
+ff_cold_high_q            164.2     16.38      2.34     -15.7     0.895  0.845  --        --        stability_k 0.8946, at least 1
+ss_hot_low_q              211.8     13.42      5.42     -15.5     2.045  0.711  --        --        none
+ff_cold_low_k_low_q       164.2     16.57      2.62     -18.3     1.441  0.833  --        --        none
+ff_cold_low_k_high_q      164.2     16.71      2.40     -18.9     0.684  0.850  --        --        stability_k 0.6843, at least 1
+ff_cold_high_k_low_q      164.2     15.96      2.50     -13.5     1.844  0.824  --        --        none
+ff_cold_high_k_high_q     164.2     16.05      2.33     -13.6     1.187  0.840  --        --        none
+ss_hot_low_k_low_q        211.8     13.68      5.60     -18.8     1.754  0.714  --        --        noise_figure 5.605 dB, at most 5.5
+ss_hot_low_k_high_q       211.8     14.14      4.63     -18.3     1.549  0.781  --        --        none
+ss_hot_high_k_low_q       211.8     13.15      5.32     -13.4     2.595  0.706  --        --        none
+ss_hot_high_k_high_q      211.8     13.46      4.55     -12.7     2.169  0.770  --        --        none
 ========================  ========  =========  =======  ========  =====  =====  ========  ========  ==========================================
 
 The worst figure of each row over the 27 cases of the same run is given
@@ -177,23 +177,23 @@ below.
 ===============  ======  ====  ========================  ===========
 Row              Worst   Unit  Case                      Limit
 ===============  ======  ====  ========================  ===========
-supply_current   273.1   uA    ff_slow_hbt_hot           at most 300
-gain             13.14   dB    ss_hot_high_k_low_q       at least 12
-noise_figure     5.606   dB    ss_hot_low_k_low_q        at most 5.5
+supply_current   273.4   uA    ff_slow_hbt_hot           at most 300
+gain             13.15   dB    ss_hot_high_k_low_q       at least 12
+noise_figure     5.605   dB    ss_hot_low_k_low_q        at most 5.5
 input_match      -12.72  dB    ss_hot_high_k_high_q      at most -10
-turn_on          0.4294  us    ss_cold                   at most 2
-stability_k      0.6853        ff_cold_low_k_high_q      at least 1
-stability_delta  0.8616        ff_cold_high_q_high_rppd  at most 1
-off_current      74.97   nA    ff_high_passives_hot      at most 50
+turn_on          0.4882  us    ss_cold                   at most 2
+stability_k      0.6843        ff_cold_low_k_high_q      at least 1
+stability_delta  0.8615        ff_cold_high_q_high_rppd  at most 1
+off_current      74.33   nA    ff_high_passives_hot      at most 50
 ===============  ======  ====  ========================  ===========
 
 Four cases miss a binding row, one misses the stretch row of the off
 current, and none failed. Three miss K and one misses the noise figure. The
 supply current holds in every case, since the loop sets the stack current
 from RSP1 and the MOS corner of the reference. The winding Q and the
-coupling leave it at 164.0 uA at ff and -40 C and at 211.7 uA at ss and
+coupling leave it at 164.2 uA at ff and -40 C and at 211.8 uA at ss and
 125 C. The closest to a limit among the rest are the noise figure of
-ss_hot_low_q, 5.43 dB against 5.5 dB, and S11 at k 0.8, -12.7 dB against
+ss_hot_low_q, 5.42 dB against 5.5 dB, and S11 at k 0.8, -12.7 dB against
 -10 dB.
 
 4 Misses and their causes
@@ -214,8 +214,11 @@ gate current of every MOS and the base current of Q1 with ``en`` at
 fingers of each schematic device. For each case as built, the probe's
 figures agree with those of ``signoff sim`` in every printed digit. Each
 probe writes its table to ``build/crossings/probes/CASE.rst``. The tables
-below come from the probes of the five cases on the build of section 3
-(fingerprint 794524632bb5), which took 40 to 48 s each.
+below come from the probes of the five cases on the build before the
+PMOS fingers of the bias were widened from 5 to 10 um (fingerprint
+794524632bb5), which took 40 to 48 s each. That build's figures of the five
+cases lie within 0.001 of K, 0.01 dB of NF and 0.7 nA of the off current of
+section 3.
 
 4.1 K below 1 with low-loss windings
 ------------------------------------

@@ -569,10 +569,13 @@ fed a degenerated replica HBT from a mirror of the reference and a trim
 device driven by a one-stage amplifier. It was reviewed by a reviewer who
 had only the requirements and the changed plan, on a transistor-level
 version of its own (rows R1 to R11). Its findings changed the design to the
-one that was built, which was reviewed again in the same way (rows S1 and
-after). The second review saw the built design with CC of 28 um, Cbg of 11 um and the input pair at 20 um long, and the rows S2 and S7 changed those. The figures of the fixes come from ``signoff sim`` and ``make loop``
-on the schematic, and from ``signoff run`` on the R and C netlist where a
-row says so.
+one that was built, which was reviewed again in the same way (rows S1 to
+S9). The second review saw it with CC of 28 um, Cbg of 11 um and an input
+pair 20 um long. Rows S2 and S7 changed CC and the pair, and Cbg went to
+10 um for margin on the noise-figure target. Row L1 was found while the
+change was built. The figures of the fixes come from ``signoff sim`` and
+``make loop`` on the schematic, and from ``signoff run`` on the R and C
+netlist where a row says so.
 
 .. list-table::
    :header-rows: 1
@@ -600,7 +603,7 @@ row says so.
      - Turn-on is slow and overshoots at enable
      - the stack settles within 10 % in 0.60 to 1.05 us and peaks at 3.2 to 6.6 times its final value
      - serious
-     - the second stage's input is held at ``vss`` while disabled, which leaves the Miller capacitor near its operating charge, and the reference is small enough to start in about 0.1 us; turn-on is 0.29 to 1.02 us on the R and C netlist. The overshoot is not fixed (row S4)
+     - the second stage's input is held at ``vss`` while disabled, which leaves the Miller capacitor near its operating charge, and the reference is small enough to start in about 0.1 us; turn-on is 0.31 to 1.00 us on the R and C netlist. The overshoot is not fixed (row S4)
      - ``turn_on`` row; ``test_bias.py::test_enable_overshoot_stays_under_twice_the_final_current`` (listed miss)
    * - R4
      - The amplifier has either headroom or low offset at a common mode near ``vdd``
@@ -618,13 +621,13 @@ row says so.
      - The supply budget fails at ff and 125 C over the mismatch samples
      - 18 of 200 samples above 300 uA
      - serious
-     - the bias takes about 13 uA without the replica; 274.0 uA at ff and 125 C and 289.8 uA at most over the 600 samples of ``signoff run``
+     - the bias takes about 13 uA without the replica; 274.3 uA at ff and 125 C and 287.9 uA at most over the 600 samples of ``signoff run``
      - ``supply_current`` and ``supply_current_mc`` rows
    * - R7
      - Cb and Cbg sit on ``vbn`` below 55 MHz, so the second pole of the loop is low
      - 3.5 MHz with 15 kohm at ``vbn``; 30 to 37 degrees with CDEC of 10 pF
      - moderate
-     - Miller compensation (CC about 1.9 pF with RZ about 42 kohm) and CDEC of about 0.9 pF; least phase margin 71.8 degrees at ff and -40 C
+     - Miller compensation (CC about 1.9 pF with RZ about 42 kohm) and CDEC of about 0.9 pF; least phase margin 71.4 degrees at ff and -40 C
      - ``test_loop.py::test_loop_margins_at_every_corner``; ``make loop``
    * - R8
      - The tap sink and tail leak while disabled
@@ -636,8 +639,8 @@ row says so.
      - The kit's PSP model gives a wide single finger about the current of a 10 um one
      - 26 um in one finger gives 1.565 uA against 3.97 uA with three fingers
      - moderate
-     - every MOS finger of the bias is at most 5 um; the spec reader does not check the finger width
-     - not covered by a check
+     - every MOS finger of the bias is at most 10 um wide, and the spec reader refuses a wider one (row S7)
+     - ``test_spec.py::test_finger_width_past_the_model_range``
    * - R10
      - The least current is at -40 C, where NF and gain were not run
      - 120 uA at ss and -40 C
@@ -660,7 +663,7 @@ row says so.
      - The phase margin falls below 45 degrees, and nothing checks it
      - 31.4 degrees at ff and -40 C with the reviewer's core (Cb and Cbg 1.95 pF)
      - serious
-     - CC raised to 36 um (about 1.9 pF); with the block's own base divider the least margin is 71.8 degrees at ff and -40 C; the loop margins are a project check
+     - CC raised to 36 um (about 1.9 pF); with the block's own base divider the least margin is 71.4 degrees at ff and -40 C; the loop margins are a project check
      - ``test_loop.py::test_loop_margins_at_every_corner``, ``test_margin_macro_against_a_two_pole_loop``; ``make loop``
    * - S3
      - The off current misses the stretch row at ff and 125 C
@@ -704,3 +707,9 @@ row says so.
      - minor
      - not fixed: the bench's window starts 100 ns after the tones, and IIP3 is a stretch row
      - ``iip3`` row
+   * - L1
+     - The transient benches of the new bias take 2.7 times as long, and CI passed 60 minutes on 2 cores
+     - the ``ton`` run at tt and 27 C took 120 s against 44 s before, because the extraction lists each finger of the bias's PMOS devices as an instance (85 MOS against 32)
+     - serious
+     - fingers of 10 um at most instead of 5 um (57 MOS); the run takes 94 s
+     - CI time printed by ``.ci/run``

@@ -52,53 +52,53 @@ temperature.
 
 | Figure | Worst | Point of the worst | Limit |
 |---|---|---|---|
-| supply current | 274.0 uA | ff, 125 C | <= 300 uA |
-| supply current, 600 mismatch samples | 289.8 uA | ff, 125 C | <= 300 uA |
+| supply current | 274.3 uA | ff, 125 C | <= 300 uA |
+| supply current, 600 mismatch samples | 287.9 uA | ff, 125 C | <= 300 uA |
 | gain at 2.44 GHz | 13.65 dB | ss, 125 C | >= 12 dB |
-| gain, 600 mismatch samples | 13.11 dB | ss, 125 C | >= 12 dB |
+| gain, 600 mismatch samples | 12.90 dB | ss, 125 C | >= 12 dB |
 | noise figure | 4.95 dB | ss, 125 C | <= 5.5 dB |
 | worst S11 in band | -15.0 dB | ss, -40 C | <= -10 dB |
-| turn-on | 1.02 us | ff_highres, 125 C | <= 2 us |
+| turn-on | 1.00 us | ff_highres, 125 C | <= 2 us |
 | least K | 1.29 | ff, -40 C | >= 1 |
 | greatest delta | 0.84 | ss_lowres, -40 C | <= 1 |
-| IIP3 (stretch) | -15.26 dBm, missed | ff_highres | >= -15 dBm |
-| off current (stretch) | 8.56 nA | ss_lowres | <= 50 nA |
+| IIP3 (stretch) | -15.18 dBm, missed | ff_highres | >= -15 dBm |
+| off current (stretch) | 8.54 nA | ss_lowres | <= 50 nA |
 
 The second table gives the same run at each corner's own temperature (tt at
 27 C, ss and ss_lowres at 125 C, ff and ff_highres at -40 C).
 
 | Figure | tt | ss | ff | ss_lowres | ff_highres |
 |---|---|---|---|---|---|
-| supply current (uA) | 181.9 | 211.7 | 164.0 | 259.9 | 132.9 |
-| gain at 2.44 GHz (dB) | 15.21 | 13.65 | 16.33 | 14.90 | 15.03 |
-| noise figure (dB) | 3.41 | 4.95 | 2.43 | 4.21 | 2.80 |
-| worst S11 in band (dB) | -16.6 | -15.3 | -15.7 | -15.6 | -15.5 |
-| turn-on (us) | 0.448 | 0.891 | 0.396 | 0.320 | 0.475 |
-| least K (ratio) | 1.56 | 1.83 | 1.29 | 1.73 | 1.40 |
+| supply current (uA) | 182.1 | 211.8 | 164.2 | 260.2 | 132.9 |
+| gain at 2.44 GHz (dB) | 15.22 | 13.65 | 16.33 | 14.90 | 15.03 |
+| noise figure (dB) | 3.41 | 4.95 | 2.42 | 4.21 | 2.80 |
+| worst S11 in band (dB) | -16.6 | -15.3 | -15.6 | -15.6 | -15.5 |
+| turn-on (us) | 0.458 | 0.866 | 0.426 | 0.310 | 0.507 |
+| least K (ratio) | 1.57 | 1.84 | 1.29 | 1.74 | 1.41 |
 | greatest delta (ratio) | 0.80 | 0.74 | 0.84 | 0.81 | 0.79 |
-| IIP3 (stretch) (dBm) | -11.47 | -6.99 | -13.66 | -5.52 | -15.26 |
-| off current (stretch) (nA) | 1.45 | 8.56 | 0.78 | 8.56 | 0.78 |
+| IIP3 (stretch) (dBm) | -11.38 | -6.88 | -13.57 | -5.39 | -15.18 |
+| off current (stretch) (nA) | 1.44 | 8.54 | 0.76 | 8.54 | 0.76 |
 
 The supply current is highest where the rppd sheet is low (ff and ss_lowres)
 and at 125 C, because the stack current is n VT ln 8 over RSP1. ff draws 1.29
 times the current of ss at 125 C, 1.22 of it from the rppd corner and the
 rest from the multiplier's MOS corner. The 40-sample sigma at ff and 125 C
 is about 7 uA, mostly the error amplifier's input pair and load. The
-IIP3 stretch row is missed by 0.26 dB at ff_highres and -40 C, where the
+IIP3 stretch row is missed by 0.18 dB at ff_highres and -40 C, where the
 proportional-to-temperature current is lowest (132.9 uA), and gates
 nothing.
 
 The loop's margins come from `make loop`, which breaks the loop at the
 `sense` input of the amplifier on the schematic at the fifteen points. The
-least phase margin is 71.8 degrees, at ff and -40 C, where the unity-gain
+least phase margin is 71.4 degrees, at ff and -40 C, where the unity-gain
 frequency is highest. The low-frequency loop gain is 36 to 58 dB. The
 second stage starts from `vss` at the enable edge, so the block turns on in
-at most 1.02 us, but the stack current first overshoots to 2 to 4 times its
+at most 1.00 us, but the stack current first overshoots to 2 to 4 times its
 final value (`tests/test_bias.py`, listed as misses in `signoff/pending`).
 
 The design's own targets are `[[goal]]` entries of `signoff/lna24.toml`:
 the mean gain of the 40 samples less three sigma at least 12 dB at every
-point (12.79 dB at ss and 125 C, from the stretch row `gain_3sigma` on the
+point (12.72 dB at ss and 125 C, from the stretch row `gain_3sigma` on the
 same runs as `gain_mc`), NF at most 5.0 dB (4.95 dB), S11 at most -12 dB
 (-15.0 dB) and K at least 1.2 (1.29). All four hold in the same run. The
 stated coupling of the transformer (0.6 and 0.8) and the winding Q (0.7
@@ -145,10 +145,10 @@ fails the row rather than passes it. IIP3 comes from tones at 2.43 and 2.45 GHz 
 at whole-period bins of a 100 ns window after 100 ns of settling, and is the
 lower of the two sides. The slopes between the two powers are checked
 against 1 and 3, within 0.01 and 0.1. On the R and C netlist they are
-1.000 to 1.003 for the tones and 2.92 to 3.01 for the products at the five
+0.999 to 1.000 for the tones and 2.97 to 3.03 for the products at the five
 corners (`post.log` of each `iip3` run of `signoff run`). The off current is
 drawn from `vdd` with `en` at `vss`. With `en` at a tenth of `vdd` it rises
-to 1.09, 10.2 and 0.58 nA at tt, ss and ff.
+to 2.83, 13.8 and 1.53 nA at tt, ss and ff.
 
 The figure of merit of eq. 4-22 of the thesis, IIP3 (mW) times the voltage
 gain over (F - 1) times the DC power (mW), is given below for the same
@@ -160,16 +160,16 @@ difference.
 
 | Corner     | Gain     | NF      | IIP3       | Power    | FOM  |
 |------------|----------|---------|------------|----------|------|
-| tt         | 15.21 dB | 3.41 dB | -11.47 dBm | 218.3 uW | 1.57 |
-| ss         | 13.65 dB | 4.95 dB | -6.99 dBm  | 254.1 uW | 1.78 |
-| ff         | 16.33 dB | 2.43 dB | -13.66 dBm | 196.8 uW | 1.92 |
-| ss_lowres  | 14.90 dB | 4.21 dB | -5.52 dBm  | 311.9 uW | 3.05 |
-| ff_highres | 15.03 dB | 2.80 dB | -15.26 dBm | 159.5 uW | 1.16 |
+| tt         | 15.22 dB | 3.41 dB | -11.38 dBm | 218.5 uW | 1.61 |
+| ss         | 13.65 dB | 4.95 dB | -6.88 dBm  | 254.2 uW | 1.83 |
+| ff         | 16.33 dB | 2.42 dB | -13.57 dBm | 197.0 uW | 1.96 |
+| ss_lowres  | 14.90 dB | 4.21 dB | -5.39 dBm  | 312.3 uW | 3.15 |
+| ff_highres | 15.03 dB | 2.80 dB | -15.18 dBm | 159.5 uW | 1.18 |
 
 The planted fault that widens the enable pull-down tenfold is not caught,
 as the plan predicts. The pull-down is off while the block is enabled, and
-the turn-on time stays the same to six digits at every corner, so the fault
-is listed as a miss in `signoff/pending`. The layout measures 206,900 um2 in
+the turn-on time moves by 0.004 us at most at the points run, so the fault
+is listed as a miss in `signoff/pending`. The layout measures 209,308 um2 in
 its bounding box (`signoff run`).
 
 ## 2 Set-up and use
